@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""offset bench: the comparator's trim search in the calibration frame, then the
+residual offset by bisection of inn.
+
+A command bench (signoff runs it once per corner and per mismatch sample). It builds
+one ngspice deck from $SIGNOFF_HEADER (models, seed, temperature, vdd, vref),
+$SIGNOFF_NETLIST (the listed cells) and cells/column.sp, and runs it in one ngspice
+session, so that every transient of the search sees the same mismatch draw.
+
+The frame is the calibration frame of the SAR logic (architecture, "Calibration"),
+made here by sources in place of the logic's bridges, into the column's own kit
+buffers: colsw closed for a hold (0..10 ns), then one frame from 10 ns: c0 open,
+c1..c2 closed, open from c3 (25 ns), compute and the DAC in reset, the comparator
+fired in c5, c6 and c7, and col floating on its full capacitance (array, DAC,
+colsw, comparator input). The search is the SAR's rule: trim bits MSB first, the
+trial bit kept when the majority of the three decisions is 1.
+
+The residual: the VCM source (which also feeds inn) steps by vtest at 27 ns, after
+colsw has opened, so the comparator sees col - inn = -vtest plus its offset; the
+offset is the vtest at which the majority flips, found by bisection.
+
+Figures
+  within_4mv     1 if |offset| <= 4 mV at the searched code, else 0
+  offset_mv      residual offset at the searched code (one-sided: 0 < offset <= step)
+  trim_code      the code the search ended at
+  trim_step_mv   offset(code) - offset(code + 1) (code - 1 at 31)   [nominal runs]
+  trim_range_mv  half the span offset(0) - offset(31)                [nominal runs]
+In mismatch samples ($SIGNOFF_SEED set) the step and range are not measured (they
+cost four more bisections a sample); the nominal run at each corner measures them.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+T_STEP = 27e-9            # VCM step, in c3 after colsw opened at 25 ns
+T_SAMPLE = (39.9e-9, 44.9e-9, 49.9e-9)   # decisions of c5, c6, c7, just before the edges
+T_STOP = 50e-9
+RESIDUAL_SPAN = 16e-3     # bisection span for the residual, +-
+RESIDUAL_STEPS = 8        # 32 mV / 2^8 = 0.125 mV
+RANGE_SPAN = 96e-3        # bisection span at codes 0 and 31, +-
+RANGE_STEPS = 9           # 192 mV / 2^9 = 0.375 mV
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        sys.exit(f"offset: environment variable {name} is not set (run through signoff)")
+    return v
+
+
+def deck_text(header, netlist, vdd, full):
+    vcm = 0.6 * vdd
+    lines = [
+        "offset bench: trim search in the calibration frame, residual by bisection",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'column.sp'}",
+        ".option method=gear reltol=1e-4",
+        ".param t0=0 t1=0 t2=0 t3=0 t4=0 vtest=0",
+        "VDD vdd 0 {vdd}",
+        "VREFs vref_s 0 {vref}",
+        "Rref vref_s vref 20",
+        "Cref vref 0 20p",
+        f"VVCMs vcm_s 0 pwl(0 {vcm:.6g} {T_STEP:.4e} {vcm:.6g} {T_STEP + 0.2e-9:.4e} {{{vcm:.6g}+vtest}})",
+        "Rvcm vcm_s vcm 200",
+        "Cvcm vcm 0 5p",
+        "Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)",
+        "Rclk clk_s clk 50",
+        # sources in place of the logic's bridges (30 ps edges), into the column's buffers
+        "Vrst col_rst 0 pwl(0 {vdd} 10.1n {vdd} 10.13n 0 15.1n 0 15.13n {vdd} 25.1n {vdd} 25.13n 0)",
+        "Ven cmp_en 0 pwl(0 0 35.1n 0 35.13n {vdd})",
+        "Vcomp compute 0 0",
+    ]
+    for k in range(5):
+        lines.append(f"Vd{k} d{k} 0 0")
+        lines.append(f"Vt{k} trim{k} 0 {{t{k}*vdd}}")
+    ins = " ".join(f"in{i}" for i in range(16))
+    wls = " ".join(f"wl{i}" for i in range(16))
+    for i in range(16):
+        lines.append(f"Vin{i} in{i} 0 0")
+        lines.append(f"Vwl{i} wl{i} 0 0")
+    lines += [
+        "Vbl bl 0 0",
+        "Vblb blb 0 {vdd}",
+        f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4"
+        " cmp_en cmp vcm vref vdd 0 column",
+        ".save v(cmp)",
+        ".control",
+    ]
+    c = []
+    c.append("let failed = 0")
+
+    def frame():
+        """Control lines: reset, run one frame, majority into maj."""
+        out = ["reset", f"tran 20p {T_STOP:.4e}", "let vh = 0.5*v(vdd)[0]", "let nd = 0"]
+        for j, t in enumerate(T_SAMPLE):
+            out.append(f"meas tran dd{j} find v(cmp) at={t:.4e}")
+            out.append(f"let nd = nd + (dd{j} > vh)")
+        out.append("let maj = nd >= 2")
+        return out
+
+    def set_code(var):
+        out = []
+        for k in range(5):
+            out.append(f"let tb = floor({var} / {2**k}) - 2*floor({var} / {2**(k+1)})")
+            out.append(f"alterparam t{k} = $&tb")
+        return out
+
+    def bisect(codevar, span, steps, result):
+        out = set_code(codevar)
+        out += [f"let lo = -{span}", f"let hi = {span}", "repeat " + str(steps),
+                "let mid = (lo + hi)/2", "alterparam vtest = $&mid"]
+        out += frame()
+        out += ["if maj > 0.5", "let lo = mid", "else", "let hi = mid", "end", "end",
+                f"let {result} = (lo + hi)/2",
+                "alterparam vtest = 0"]
+        return out
+
+    # search
+    c += ["let code = 0", "let bit = 16", "repeat 5", "let trial = code + bit"]
+    c += set_code("trial")
+    c += frame()
+    c += ["if maj > 0.5", "let code = trial", "end", "let bit = bit/2", "end"]
+    c += bisect("code", RESIDUAL_SPAN, RESIDUAL_STEPS, "vos")
+    if full:
+        c += ["let code_n = code + 1", "if code > 30", "let code_n = code - 1", "end"]
+        c += bisect("code_n", RESIDUAL_SPAN * 2, RESIDUAL_STEPS + 1, "vos_n")
+        c += ["let c0 = 0"] + bisect("c0", RANGE_SPAN, RANGE_STEPS, "vos_0")
+        c += ["let c31 = 31"] + bisect("c31", RANGE_SPAN, RANGE_STEPS, "vos_31")
+        c += ["let step = abs(vos - vos_n) * 1e3",
+              "let range = (vos_0 - vos_31) / 2 * 1e3",
+              "echo \"trim_step_mv = $&step\"",
+              "echo \"trim_range_mv = $&range\"",
+              ]
+    c += ["let offset_mv = vos * 1e3",
+          "let within = abs(offset_mv) <= 4",
+          "echo \"within_4mv = $&within\"",
+          "echo \"offset_mv = $&offset_mv\"",
+          "echo \"trim_code = $&code\"",
+          ]
+    lines += c + ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = pathlib.Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    full = os.environ.get("SIGNOFF_SEED", "") == ""
+    deck = workdir / "offset.sp"
+    deck.write_text(deck_text(header, netlist, vdd, full))
+    log = workdir / "offset.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=fh,
+                           stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text()
+    errors = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
+    figs = [l for l in text.splitlines() if re.match(r"^(within_4mv|offset_mv|trim_code|trim_step_mv|trim_range_mv) = ", l)]
+    need = 5 if full else 3
+    if r.returncode != 0 or errors or len(figs) != need:
+        sys.stderr.write(f"offset: ngspice run failed (exit {r.returncode}); see {log}\n")
+        for l in errors[:10]:
+            sys.stderr.write("  " + l + "\n")
+        sys.exit(1)
+    if not full:
+        print("note: trim step and range are measured in the nominal run of each corner, not in mismatch samples")
+    for l in figs:
+        print(l)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,96 @@
+* capdac: 5-bit binary capacitive DAC of the column, top plates on col.
+* Bit k = 2^(k+1) units Cm (bit 4 = 32 Cm ... bit 0 = 2 Cm) + the half-LSB cap of 1 Cm.
+* Cm = one cap_cmim w = l = 1.2 um (1.44 um^2, about 2.35 fF); every Cm is its own instance.
+* Each bit's bottom plate is driven by an inverter on VREF/VSS: d_k = 1 -> VSS, d_k = 0 -> VREF
+* (reset: all d = 0, all bottom plates at VREF). d_k arrive at VDD level (VDD >= VREF + 0.1 V):
+* a high input leaves the VREF-sourced PMOS at Vgs = +0.1 V or more, so it is off.
+* The half-LSB cap's bottom plate follows compute (VSS in reset, VREF while compute = 1):
+* two inverters on VREF (non-inverting).
+* Driver sizes: branch tau = R_on * (branch caps) <= 0.2 ns at ss_cold for the MSB, both edges;
+* the smaller bits scale with their caps. R_on values in the comments were taken from a DC
+* sweep of the single device at ss_cold (1.05 V, -20 C, VREF 0.95 V), see the design notes.
+.subckt capdac col d0 d1 d2 d3 d4 compute vref vss
+* ---- bit 4: 32 Cm
+XN4 bp4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1   $ TAUN4
+XP4 bp4 d4 vref vref sg13_lv_pmos w=4u l=0.13u ng=1   $ TAUP4
+XC4_0 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_1 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_2 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_3 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_4 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_5 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_6 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_7 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_8 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_9 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_10 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_11 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_12 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_13 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_14 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_15 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_16 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_17 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_18 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_19 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_20 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_21 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_22 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_23 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_24 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_25 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_26 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_27 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_28 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_29 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_30 col bp4 cap_cmim w=1.2u l=1.2u
+XC4_31 col bp4 cap_cmim w=1.2u l=1.2u
+* ---- bit 3: 16 Cm
+XN3 bp3 d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ TAUN3
+XP3 bp3 d3 vref vref sg13_lv_pmos w=2u l=0.13u ng=1   $ TAUP3
+XC3_0 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_1 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_2 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_3 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_4 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_5 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_6 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_7 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_8 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_9 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_10 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_11 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_12 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_13 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_14 col bp3 cap_cmim w=1.2u l=1.2u
+XC3_15 col bp3 cap_cmim w=1.2u l=1.2u
+* ---- bit 2: 8 Cm
+XN2 bp2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TAUN2
+XP2 bp2 d2 vref vref sg13_lv_pmos w=1u l=0.13u ng=1   $ TAUP2
+XC2_0 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_1 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_2 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_3 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_4 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_5 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_6 col bp2 cap_cmim w=1.2u l=1.2u
+XC2_7 col bp2 cap_cmim w=1.2u l=1.2u
+* ---- bit 1: 4 Cm
+XN1 bp1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUN1
+XP1 bp1 d1 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1   $ TAUP1
+XC1_0 col bp1 cap_cmim w=1.2u l=1.2u
+XC1_1 col bp1 cap_cmim w=1.2u l=1.2u
+XC1_2 col bp1 cap_cmim w=1.2u l=1.2u
+XC1_3 col bp1 cap_cmim w=1.2u l=1.2u
+* ---- bit 0: 2 Cm
+XN0 bp0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUN0
+XP0 bp0 d0 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TAUP0
+XC0_0 col bp0 cap_cmim w=1.2u l=1.2u
+XC0_1 col bp0 cap_cmim w=1.2u l=1.2u
+* ---- half-LSB cap: 1 Cm, bottom plate follows compute
+XNh1 hb compute vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ first inverter on VREF
+XPh1 hb compute vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNh2 bph hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUNH
+XPh2 bph hb vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TAUPH
+XCh col bph cap_cmim w=1.2u l=1.2u
+.ends capdac

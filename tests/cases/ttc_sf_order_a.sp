@@ -1,0 +1,8 @@
+* Source follower with unequal capacitors, C_pi listed first
+* (values from a header: .param cpi_v cl_v)
+vin in 0 dc 0
+r1 in g 2k
+cpi g s {cpi_v}
+cl s 0 {cl_v}
+gm 0 s g s 20m
+.end
