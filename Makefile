@@ -48,7 +48,7 @@ stimuli:
 	$(PYTHON) benches/gen_stimuli.py
 
 size:
-	$(PYTHON) -m ttc.size
+	$(PYTHON) sizing/size_switches.py
 
 clean:
 	rm -rf $(BUILD)

@@ -58,7 +58,8 @@ let step_fall_mv = 1000*(c2 - c1)
 let step_rise_mv = 1000*(c3 - c2)
 let col_step_lsb = abs(step_fall_mv)/(1000*lsb)
 let half_lsb_lsb = half_lsb_mv/(1000*lsb)
-echo "lsb_mv = $&lsb"
+let lsb_mv = 1000*lsb
+echo "lsb_mv = $&lsb_mv"
 echo "half_lsb_mv = $&half_lsb_mv"
 echo "half_lsb_lsb = $&half_lsb_lsb"
 echo "col_step_mv = $&step_fall_mv"

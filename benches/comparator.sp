@@ -140,9 +140,9 @@ foreach code 0 15 16 31
   alter vt2 dc = $&s2
   alter vt3 dc = $&s3
   alter vt4 dc = $&s4
-  let xlo = -0.08
-  let xhi = 0.08
-  repeat 13
+  let xlo = -0.16
+  let xhi = 0.16
+  repeat 14
     let xm = (xlo + xhi)/2
     let vx = vc0 + xm
     alter vcol dc = $&vx
@@ -155,7 +155,7 @@ foreach code 0 15 16 31
     end
   end
   let offs[idx] = -1000*(xlo + xhi)/2
-  if abs(offs[idx]) gt 79
+  if abs(offs[idx]) gt 159
     let fail = 1
   end
   let idx = idx + 1
@@ -195,35 +195,40 @@ alter vcol dc = $&vx
 let am = -abp
 alter @vcb[pwl] = [ 0 0 0.3n 0 0.35n $&am 5.3n $&am 5.35n $&abp 10.3n $&abp 10.35n $&am ]
 tran 5p 15.2n
-meas tran tp1 when v(xdut.phi)=$&hv rise=1 from=7.4n to=8n
-meas tran to1 when v(out)=$&hv rise=1 from=7.5n to=10n
-meas tran tp2 when v(xdut.phi)=$&hv rise=1 from=12.4n to=13n
-meas tran to2 when v(out)=$&hv fall=1 from=12.5n to=15n
 meas tran o0 find v(out) at=4.95n
 meas tran o1 find v(out) at=9.95n
 meas tran o2 find v(out) at=14.95n
 meas tran vpre find v(inp) at=7.5n
 meas tran vmin min v(inp) from=7.5n to=10n
-meas tran tl1 when v(xdut.lata)=$&hv fall=1 from=7.5n to=10n
-meas tran vdec find v(inp) at=tl1
 meas tran npre find v(inn) at=7.5n
 meas tran nmin min v(inn) from=7.5n to=10n
-let d1 = (to1 - tp1)*1e9
-let d2 = (to2 - tp2)*1e9
-let decision_ns = d1
-if d2 gt d1
-  let decision_ns = d2
-end
 let decision_ok = (o0 lt hv) * (o1 gt hv) * (o2 lt hv)
-let kick_dip_decision_mv = 1000*(vpre - vdec)
+echo "decision_ok = $&decision_ok"
+* the times exist only where the output followed the input (decision_ok = 1)
+if decision_ok gt 0.5
+  meas tran tp1 when v(xdut.phi)=$&hv rise=1 from=7.4n to=8n
+  meas tran to1 when v(out)=$&hv rise=1 from=7.5n to=10n
+  meas tran tp2 when v(xdut.phi)=$&hv rise=1 from=12.4n to=13n
+  meas tran to2 when v(out)=$&hv fall=1 from=12.5n to=15n
+  meas tran tl1 when v(xdut.lata)=$&hv fall=1 from=7.5n to=10n
+  meas tran vdec find v(inp) at=tl1
+  let d1 = (to1 - tp1)*1e9
+  let d2 = (to2 - tp2)*1e9
+  let decision_ns = d1
+  if d2 gt d1
+    let decision_ns = d2
+  end
+  let kick_dip_decision_mv = 1000*(vpre - vdec)
+  echo "decision_rise_ns = $&d1"
+  echo "decision_fall_ns = $&d2"
+  echo "decision_ns = $&decision_ns"
+  echo "kick_dip_decision_mv = $&kick_dip_decision_mv"
+else
+  echo "note: the output did not follow the +-1/4 LSB input about the trip point; no decision time"
+end
 let kick_dip_max_mv = 1000*(vpre - vmin)
 let kick_inn_dip_mv = 1000*(npre - nmin)
 let kick_fc = kick_dip_max_mv*0.27
-echo "decision_rise_ns = $&d1"
-echo "decision_fall_ns = $&d2"
-echo "decision_ns = $&decision_ns"
-echo "decision_ok = $&decision_ok"
-echo "kick_dip_decision_mv = $&kick_dip_decision_mv"
 echo "kick_dip_max_mv = $&kick_dip_max_mv"
 echo "kick_inn_dip_mv = $&kick_inn_dip_mv"
 echo "kick_fc = $&kick_fc"
@@ -231,9 +236,9 @@ echo "kick_fc = $&kick_fc"
 * ---- systematic kickback part: offset at code 16 with inp driven through 200 ohm ----------
 alter @vcb[pwl] = [ 0 0 ]
 alter rcol = 200
-let xlo = -0.08
-let xhi = 0.08
-repeat 13
+let xlo = -0.16
+let xhi = 0.16
+repeat 14
   let xm = (xlo + xhi)/2
   let vx = vc0 + xm
   alter vcol dc = $&vx

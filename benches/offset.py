@@ -23,6 +23,7 @@ Figures
   within_4mv     1 if |offset| <= 4 mV at the searched code, else 0
   offset_mv      residual offset at the searched code (one-sided: 0 < offset <= step)
   trim_code      the code the search ended at
+  cal_fail       1 if the search ended at 0 or 31 (the logic raises cal_fail), else 0
   trim_step_mv   offset(code) - offset(code + 1) (code - 1 at 31)   [nominal runs]
   trim_range_mv  half the span offset(0) - offset(31)                [nominal runs]
 In mismatch samples ($SIGNOFF_SEED set) the step and range are not measured (they
@@ -88,7 +89,7 @@ def deck_text(header, netlist, vdd, full):
         "Vblb blb 0 {vdd}",
         f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4"
         " cmp_en cmp vcm vref vdd 0 column",
-        ".save v(cmp)",
+        ".save v(cmp) v(vdd)",
         ".control",
     ]
     c = []
@@ -96,11 +97,11 @@ def deck_text(header, netlist, vdd, full):
 
     def frame():
         """Control lines: reset, run one frame, majority into maj."""
-        out = ["reset", f"tran 20p {T_STOP:.4e}", "let vh = 0.5*v(vdd)[0]", "let nd = 0"]
+        out = ["reset", f"tran 0.1n {T_STOP:.4e}", "let vh = 0.5*v(vdd)[0]", "let nd = 0"]
         for j, t in enumerate(T_SAMPLE):
             out.append(f"meas tran dd{j} find v(cmp) at={t:.4e}")
-            out.append(f"let nd = nd + (dd{j} > vh)")
-        out.append("let maj = nd >= 2")
+            out.append(f"let nd = nd + (dd{j} gt vh)")
+        out.append("let maj = nd ge 2")
         return out
 
     def set_code(var):
@@ -115,7 +116,7 @@ def deck_text(header, netlist, vdd, full):
         out += [f"let lo = -{span}", f"let hi = {span}", "repeat " + str(steps),
                 "let mid = (lo + hi)/2", "alterparam vtest = $&mid"]
         out += frame()
-        out += ["if maj > 0.5", "let lo = mid", "else", "let hi = mid", "end", "end",
+        out += ["if maj gt 0.5", "let lo = mid", "else", "let hi = mid", "end", "end",
                 f"let {result} = (lo + hi)/2",
                 "alterparam vtest = 0"]
         return out
@@ -124,10 +125,10 @@ def deck_text(header, netlist, vdd, full):
     c += ["let code = 0", "let bit = 16", "repeat 5", "let trial = code + bit"]
     c += set_code("trial")
     c += frame()
-    c += ["if maj > 0.5", "let code = trial", "end", "let bit = bit/2", "end"]
+    c += ["if maj gt 0.5", "let code = trial", "end", "let bit = bit/2", "end"]
     c += bisect("code", RESIDUAL_SPAN, RESIDUAL_STEPS, "vos")
     if full:
-        c += ["let code_n = code + 1", "if code > 30", "let code_n = code - 1", "end"]
+        c += ["let code_n = code + 1", "if code gt 30", "let code_n = code - 1", "end"]
         c += bisect("code_n", RESIDUAL_SPAN * 2, RESIDUAL_STEPS + 1, "vos_n")
         c += ["let c0 = 0"] + bisect("c0", RANGE_SPAN, RANGE_STEPS, "vos_0")
         c += ["let c31 = 31"] + bisect("c31", RANGE_SPAN, RANGE_STEPS, "vos_31")
@@ -137,7 +138,9 @@ def deck_text(header, netlist, vdd, full):
               "echo \"trim_range_mv = $&range\"",
               ]
     c += ["let offset_mv = vos * 1e3",
-          "let within = abs(offset_mv) <= 4",
+          "let within = abs(offset_mv) le 4",
+          "let calfail = (code lt 0.5) + (code gt 30.5)",
+          "echo \"cal_fail = $&calfail\"",
           "echo \"within_4mv = $&within\"",
           "echo \"offset_mv = $&offset_mv\"",
           "echo \"trim_code = $&code\"",
@@ -160,8 +163,8 @@ def main():
                            stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text()
     errors = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
-    figs = [l for l in text.splitlines() if re.match(r"^(within_4mv|offset_mv|trim_code|trim_step_mv|trim_range_mv) = ", l)]
-    need = 5 if full else 3
+    figs = [l for l in text.splitlines() if re.match(r"^(within_4mv|offset_mv|trim_code|cal_fail|trim_step_mv|trim_range_mv) = ", l)]
+    need = 6 if full else 4
     if r.returncode != 0 or errors or len(figs) != need:
         sys.stderr.write(f"offset: ngspice run failed (exit {r.returncode}); see {log}\n")
         for l in errors[:10]:

@@ -27,9 +27,10 @@ XPG2 blb wl qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 0.15 ns): N 0.15u / P 0.15u gave 0.24 ns with sg13g2_nor2_1 row drivers and 0.20 ns with
 * sg13g2_nor2_2; N 0.3u / P 0.6u 0.137 ns (0.136-0.147 ns over 10 mismatch samples, too
 * close); N 0.4u / P 0.8u 0.120 ns.
-* Branch time constant (small signal, settled, ss_cold, .op of the TG):
-*   at VREF: tau = R_TG * Cu = 4.1 kohm * 4.7 fF = 0.019 ns;
-*   at VSS:  tau = R_TG * Cu = 2.6 kohm * 4.7 fF = 0.012 ns.
+* Branch time constant, TTC tool (sizing/size_switches.py, ss_cold): tau0 of the Cu port with x
+* held at VREF 0.021 ns, at VSS 0.013 ns (budget 0.15 ns; N 0.15u / P 0.3u would give 0.055 ns),
+* but 0.93 ns with x held at mid-swing, where both devices are nearly off: the small-signal
+* constant does not bound the full-rail step, so the step above sets the size.
 * Gate load that the TGs add to q or qb: one 0.4u NMOS + one 0.8u PMOS gate (about 2 fF).
 XN1 x q bp vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XP1 x qb bp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1

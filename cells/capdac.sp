@@ -6,13 +6,15 @@
 * a high input leaves the VREF-sourced PMOS at Vgs = +0.1 V or more, so it is off.
 * The half-LSB cap's bottom plate follows compute (VSS in reset, VREF while compute = 1):
 * two inverters on VREF (non-inverting).
-* Driver sizes: branch tau = R_on * (branch caps) <= 0.2 ns at ss_cold for the MSB, both edges;
-* the smaller bits scale with their caps. R_on values in the comments were taken from a DC
-* sweep of the single device at ss_cold (1.05 V, -20 C, VREF 0.95 V), see the design notes.
+* Driver sizes: by the TTC tool (sizing/size_switches.py), the zero-value time constant tau0 of
+* each bit's bottom-plate port with col held at VCM, at ss_cold (1.05 V, -20 C, VREF 0.95 V),
+* both driver states: budget 0.2 ns for the MSB (a trial settles to 1/8 LSB, ln(8*32) = 5.5 tau,
+* within 1 ns of the DAC half cycle); the smaller bits scale with their caps. The tool's table is
+* in the design notes.
 .subckt capdac col d0 d1 d2 d3 d4 compute vref vss
 * ---- bit 4: 32 Cm
-XN4 bp4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1   $ TAUN4
-XP4 bp4 d4 vref vref sg13_lv_pmos w=4u l=0.13u ng=1   $ TAUP4
+XN4 bp4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1   $ pull-down of 32 Cm: TTC tau0 0.062 ns at ss_cold (budget 0.2; 0.6u gives about 2x)
+XP4 bp4 d4 vref vref sg13_lv_pmos w=4u l=0.13u ng=1   $ pull-up to VREF: TTC tau0 0.067 ns at ss_cold (PMOS/NMOS 10/3 for equal edges)
 XC4_0 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_1 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_2 col bp4 cap_cmim w=1.2u l=1.2u
@@ -46,8 +48,8 @@ XC4_29 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_30 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_31 col bp4 cap_cmim w=1.2u l=1.2u
 * ---- bit 3: 16 Cm
-XN3 bp3 d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ TAUN3
-XP3 bp3 d3 vref vref sg13_lv_pmos w=2u l=0.13u ng=1   $ TAUP3
+XN3 bp3 d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ half of bit 4 for half the caps: TTC tau0 0.067 ns at ss_cold
+XP3 bp3 d3 vref vref sg13_lv_pmos w=2u l=0.13u ng=1   $ TTC tau0 0.066 ns at ss_cold
 XC3_0 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_1 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_2 col bp3 cap_cmim w=1.2u l=1.2u
@@ -65,8 +67,8 @@ XC3_13 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_14 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_15 col bp3 cap_cmim w=1.2u l=1.2u
 * ---- bit 2: 8 Cm
-XN2 bp2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TAUN2
-XP2 bp2 d2 vref vref sg13_lv_pmos w=1u l=0.13u ng=1   $ TAUP2
+XN2 bp2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.069 ns at ss_cold
+XP2 bp2 d2 vref vref sg13_lv_pmos w=1u l=0.13u ng=1   $ TTC tau0 0.065 ns at ss_cold
 XC2_0 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_1 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_2 col bp2 cap_cmim w=1.2u l=1.2u
@@ -76,21 +78,21 @@ XC2_5 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_6 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_7 col bp2 cap_cmim w=1.2u l=1.2u
 * ---- bit 1: 4 Cm
-XN1 bp1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUN1
-XP1 bp1 d1 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1   $ TAUP1
+XN1 bp1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.040 ns at ss_cold
+XP1 bp1 d1 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1   $ TTC tau0 0.064 ns at ss_cold
 XC1_0 col bp1 cap_cmim w=1.2u l=1.2u
 XC1_1 col bp1 cap_cmim w=1.2u l=1.2u
 XC1_2 col bp1 cap_cmim w=1.2u l=1.2u
 XC1_3 col bp1 cap_cmim w=1.2u l=1.2u
 * ---- bit 0: 2 Cm
-XN0 bp0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUN0
-XP0 bp0 d0 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TAUP0
+XN0 bp0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.020 ns at ss_cold
+XP0 bp0 d0 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.052 ns at ss_cold
 XC0_0 col bp0 cap_cmim w=1.2u l=1.2u
 XC0_1 col bp0 cap_cmim w=1.2u l=1.2u
 * ---- half-LSB cap: 1 Cm, bottom plate follows compute
 XNh1 hb compute vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ first inverter on VREF
 XPh1 hb compute vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNh2 bph hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ TAUNH
-XPh2 bph hb vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TAUPH
+XNh2 bph hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.026 ns at ss_cold
+XPh2 bph hb vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.013 ns at ss_cold
 XCh col bph cap_cmim w=1.2u l=1.2u
 .ends capdac

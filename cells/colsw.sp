@@ -11,6 +11,10 @@
 *   Steep in VCM there: R_on = 21 kohm, tau = 5.7 ns at 0.55 VDD; 3.7 kohm, 1.1 ns at 0.65 VDD.
 *   Other corners (TG): tt 1.7 kohm, 0.5 ns; ff_hot 0.7 kohm, 0.25 ns; sf_cold 2.6 kohm,
 *   0.75 ns; fs_cold 4.6 kohm, 1.3 ns.
+* TTC tool (sizing/size_switches.py, ss_cold), the column and sampling network in reset with
+*   every MIM, driver and the comparator input as lumped ports: tau = 1/(2 pi f_-3dB) of the
+*   all-orders prediction 10.2 / 4.80 / 3.35 / 2.69 / 2.08 ns for W = 1 / 2 / 3 / 4 / 6 um
+*   (P = N): 4 um is the smallest within 3 ns.
 * Minimum L: for a given R_on the channel charge grows with L^2. Two fingers of 2u.
 XP1 col rst_b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * NMOS, same width as the PMOS: it conducts at tt and ff_hot (Vgs = 0.53 V at ff_hot), and its

@@ -6,8 +6,10 @@
 * kit buffers on VDD, so every control reaches its block with a real edge and drive.
 *
 * Ports
-*   in0..in15   input word (VDD level); must hold from the end of c3 until compute
-*               falls at the next c0
+*   in0..in15   input word (VDD level): stable from 1 ns before the rising edge that
+*               starts c4 until the rising edge that starts the next c0 (the row drivers
+*               are in AND compute, with no register); present the next word in c0..c3,
+*               when valid is high or in the three cycles after
 *   wl0..wl15   write word lines; bl, blb write bit lines (VDD level, from write drivers)
 *   clk         200 MHz clock (VDD level)
 *   col_rst compute d0..d4 trim0..trim4 cmp_en   from the SAR logic (VDD level)

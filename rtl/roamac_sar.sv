@@ -30,8 +30,20 @@
 // Timing contract for the column: cmp is sampled at rising edges only; cmp_en
 // changes just after a rising edge (clock high), so the comparator's gate
 // NOR2(clk, !cmp_en) opens only in the low half that follows. The input word
-// of the row drivers must hold from the end of c3 until compute falls at the
-// next c0 (valid marks c0).
+// of the row drivers (in[15:0], outside this module) must be stable from 1 ns
+// before the rising edge that starts c4 until the rising edge that starts the
+// next c0: the row drivers are in AND compute, with no register. valid (high
+// in c0) tells the user to present the next word, in c0..c3.
+//
+// Timing rules for the flow (its SDC), from the comparator's half cycle: the
+// comparator fires when clk falls, 2.5 ns after the edge that launches dac;
+// the DAC buffer (0.15 ns), driver (0.1 ns) and settling to 1/8 LSB (1.0 ns)
+// leave 1.25 ns, so dac[4:0] must leave this module within 1.25 ns of the
+// clock edge at the clock pin, clock tree included (a max output delay
+// against the falling edge, not the next rising one). cmp_en must settle
+// before clk falls, and trim, compute and col_rst within the same 1.25 ns.
+// cmp arrives T/2 + 1.6 ns after the rising edge (input delay). Every output
+// is constrained; an unconstrained output fails the flow.
 
 module roamac_sar #(
     parameter int CAL_HOLD = 8          // cycles colsw stays closed after reset

@@ -141,20 +141,26 @@ def tg_table(out, hdr, cands, levels):
     return rows
 
 
-def dac_table(out, hdr):
+def dac_table(out, hdr, overrides=None, tag0="dac"):
+    """tau0 of every bit's bottom-plate port (and the half-LSB cap's), all d at 0 and at 1."""
     rows = []
     for d in (0, 1):
         body = [f"VDD vdd 0 {VDD}", f"VREFS vref 0 {VREF}", f"VCOL col 0 {VCM:.6g}",
-                "VCMP compute 0 {}".format(VDD)]
+                "VCMP compute 0 {}".format(VDD * d)]
         for k in range(5):
-            body.append(f"VD{k} d{k} 0 {VDD * d if k == 4 else 0}")
+            body.append(f"VD{k} d{k} 0 {VDD * d}")
         body.append("XD col d0 d1 d2 d3 d4 compute vref 0 capdac")
-        tag = f"dac_d4_{d}"
-        net = netlist(out, tag, body)
+        tag = f"{tag0}_d{d}"
+        net = netlist(out, tag, body, overrides)
         r = ttc.analyse(net, input="VCOL", output="col", header=hdr,
                         workdir=str(out / tag), keep=True)
-        big = max(r.ports, key=lambda q: q.c)
-        rows.append((d, big, r))
+        taus = {}
+        for node, label in [(f"xd.bp{k}", f"bit{k}") for k in range(5)] + [("xd.bph", "half")]:
+            p = [q for q in r.ports if node in (q.n1, q.n2) and "col" in (q.n1, q.n2)]
+            if len(p) != 1:
+                sys.exit(f"size_switches: no single port on {node} in {tag}")
+            taus[label] = p[0]
+        rows.append((d, taus))
     return rows
 
 
@@ -198,11 +204,28 @@ def main(argv=None):
         print(f"  smallest meeting the budget: {min(ok) if ok else None} um; cells/bitcell.sp has "
               f"{wn_now:g} um (the large-signal step sets it higher: see the bitcell bench)")
 
-        # DAC driver
-        print("DAC: bit-4 bottom plate (32 Cm) with col held at VCM, ss_cold; budget 0.2 ns")
-        for d, big, r in dac_table(out, hdr):
-            print(f"  d4 = {d}: port {big.name} C {big.c * 1e15:.1f} fF R0 {big.r0:.0f} ohm "
-                  f"tau0 {big.tau0 * 1e9:.4f} ns")
+        # DAC driver: bit 4 over candidate widths (PMOS/NMOS = 10/3 for equal edges), then
+        # every bit as drawn
+        n_now, p_now = width_of("capdac", "XN4"), width_of("capdac", "XP4")
+        cands = [(n_now, p_now)] if args.quick else sorted({(0.3, 1.0), (0.6, 2.0), (n_now, p_now)})
+        print("DAC: bit-4 bottom plate (32 Cm), col held at VCM, ss_cold; budget 0.2 ns")
+        print(f"  {'WN_um':>6} {'WP_um':>6} {'tau0_d0_ns':>11} {'tau0_d1_ns':>11}")
+        ok = []
+        for wn, wp in cands:
+            rows = dac_table(out, hdr, {"capdac": {"XN4": f"{wn:g}u", "XP4": f"{wp:g}u"}},
+                             tag0=f"dac_n{wn:g}")
+            t0, t1 = rows[0][1]["bit4"].tau0, rows[1][1]["bit4"].tau0
+            print(f"  {wn:6g} {wp:6g} {t0 * 1e9:11.4f} {t1 * 1e9:11.4f}")
+            if max(t0, t1) <= 0.2e-9:
+                ok.append(wn)
+        print(f"  smallest meeting the budget: {min(ok) if ok else None} um; cells/capdac.sp has "
+              f"{n_now:g} um (the 1/8-LSB settle in the DAC half cycle is checked by the capdac bench)")
+        print("DAC: every bit as drawn, ss_cold (d = 0: bottom plates at VREF; d = 1: at VSS)")
+        print(f"  {'port':>5} {'C_fF':>7} {'tau0_d0_ns':>11} {'tau0_d1_ns':>11}")
+        rows = dac_table(out, hdr)
+        for label in ["bit4", "bit3", "bit2", "bit1", "bit0", "half"]:
+            a, b = rows[0][1][label], rows[1][1][label]
+            print(f"  {label:>5} {a.c * 1e15:7.1f} {a.tau0 * 1e9:11.4f} {b.tau0 * 1e9:11.4f}")
     except ttc.TTCError as e:
         sys.exit(f"size_switches: {e}")
 
