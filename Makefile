@@ -40,6 +40,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(SAR_SO)
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: test signoff

@@ -35,6 +35,15 @@ Xob   out q vdd vss sg13g2_buf_1                $ output buffer: drives a bridge
 Xqbd  qbd qb vdd vss sg13g2_inv_1               $ dummy load on qb: same load as q sees
 
 * ---- trim bank -----------------------------------------------------------------------
+* Each unit is two MIMs in series (node -> bp -> vss); the switch grounds bp. Off: the
+* series pair, C/2, hangs on the node; on: C. So a unit adds C/2 of load when switched on,
+* with capacitors that keep their value as the node falls (no MOS caps). Bit k has 2^k
+* units, side A on dia by trim[k], side B on dib by its complement, so the total
+* load is constant. Unit C (1.14 x 1.15 um, about 2.2 fF): a step of 3.1-3.3 mV at ss_cold
+* and a range of +-48 mV (comparator and offset benches); 3.7 mV mid-code and +-81 mV at
+* ff_hot. A 1.5 mV step could not cover 5 sigma plus the systematic kick (design notes).
+* Switches: W doubles with the units from bit 1 up (bits 0 and 1 at minimum width), so each
+* bit's R_on times its C is about the same and bp is held near vss as the node falls.
 Xtb0  trb0 trim0 vdd vss sg13g2_inv_1           $ complement for side B
 Xtb1  trb1 trim1 vdd vss sg13g2_inv_1
 Xtb2  trb2 trim2 vdd vss sg13g2_inv_1

@@ -90,7 +90,12 @@ The capdac bench at ss_cold (`signoff sim capdac ss_cold`) settles the MSB trial
    less than 5 sigma plus the systematic kickback part (+-25 to +-42 mV). Fix: the trim bank's
    unit is larger: step 3.1 mV and range +-48 mV at ss_cold, mid-code step 3.7 mV and range
    +-81 mV at ff_hot (`signoff sim comparator ss_cold`, `... ff_hot`). A residual of one step
-   stays within the offset row's 4 mV at ss_cold.
+   stays within the offset row's 4 mV at ss_cold. Offset bench with mismatch
+   (`signoff sim ... offset --corner ss_cold --samples 40`): 40 of 40 within 4 mV, residual
+   0.19-3.31 mV, trim codes 10-16. At ff_hot (`--corner ff_hot --samples 10`): no sample
+   raised cal_fail (trim codes 13-16, far from the ends), but the residual reached 6.06 mV in
+   4 of 10 samples, as the step grows to about 5 mV there; that is 0.33 LSB in the code error
+   budget, and the offset row is held at ss_cold only.
 10. **Decision test at ff_hot.** The comparator bench's +-1/4 LSB test about the trip point found
     by three firings at code 16 did not move the output at ff_hot (the output stayed low).
     Cause, as far as the runs show: the kick onto the floating input (37 mV peak at ff_hot,
@@ -113,7 +118,9 @@ with it driven through 200 ohm differ by 0.41 mV; at ff_hot by 5.6 mV (`kick_off
 at ss_cold and 37 mV at ff_hot (peak), against 0.8 and 1.6 mV on the driven VCM side. A trim
 found with colsw closed would leave that difference (up to 0.3 LSB at ff_hot) untrimmed, on
 top of the colsw injection (below 0.05 LSB by the colsw bench). The offset bench runs the
-search in the frame; its residual at ss_cold is in the README's table.
+search in the frame: at ss_cold, nominal devices, it ends at trim 13 with a residual of 2.94 mV
+(`signoff sim offset ss_cold`, 2026-12-25), and the column bench's own calibration by the logic
+returns all 17 codes right at all five corners.
 
 ## Targets and limits missed, with attempts
 
@@ -124,3 +131,6 @@ search in the frame; its residual at ss_cold is in the README's table.
 3. `.tran 0.25n` with the capdac cell: 2 min 29 s at tt (`make column`, 2026-12-25). The time
    goes to the PSP model evaluations (about 13 ms a time point for some 1100 devices), not to
    the logic. Still over 1.5 min.
+4. `.tran 0.5n` (a looser bound on the time step): the same codes and figures (energy 2.865
+   against 2.867 pJ), 2 min 40 s at tt beside other runs: the bound is not what sets the step
+   count; the edges of the clock, the bridges and the comparator do. Kept at 0.25 ns.
