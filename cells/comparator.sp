@@ -1,5 +1,5 @@
 * comparator: NMOS-input StrongARM with its NOR2 clock gate, 5-bit capacitive offset trim
-* and a NAND2 SR latch. out = 1 when inp > inn (plus the trimmed offset).
+* and an SR latch (NOR2) behind one inverter a side. out = 1 when inp > inn (plus the trimmed offset).
 * phi = NOR2(clk, NOT cmp_en): evaluates only in the clock's low half and only when enabled;
 * phi low = reset (integrating nodes and latch outputs precharged to vdd).
 * Trim: side A (switched by trim[4:0]) on the integrating node of the inp device, side B
@@ -29,8 +29,15 @@ XM9   lata phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch ou
 XM10  latb phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output B
 
 * ---- SR latch: lata falls when inp wins -> q = 1 ---------------------------------------
-Xsr1  q  lata qb vdd vss sg13g2_nand2_1         $ set side (lata on pin A)
-Xsr2  qb latb q  vdd vss sg13g2_nand2_1         $ reset side (latb on pin A, same load)
+* lata and latb each drive one inverter, never the latch itself: an inverter's input load
+* is the same on both sides in every state (both low in reset, both starting low in a
+* decision), so the load on the regenerating nodes does not depend on the last decision.
+* With lata and latb on the NAND2 latch's inputs, the loads differed with the stored state
+* and the trip point followed the last decision (design notes).
+Xia   sa lata vdd vss sg13g2_inv_1              $ set: high when lata falls
+Xib   sb latb vdd vss sg13g2_inv_1              $ reset: high when latb falls
+Xsr1  q  sb qb vdd vss sg13g2_nor2_1            $ NOR2 latch: q = 1 after a set
+Xsr2  qb sa q  vdd vss sg13g2_nor2_1            $ same cell on the other side
 Xob   out q vdd vss sg13g2_buf_1                $ output buffer: drives a bridge + buffer input
 Xqbd  qbd qb vdd vss sg13g2_inv_1               $ dummy load on qb: same load as q sees
 
@@ -40,7 +47,7 @@ Xqbd  qbd qb vdd vss sg13g2_inv_1               $ dummy load on qb: same load as
 * with capacitors that keep their value as the node falls (no MOS caps). Bit k has 2^k
 * units, side A on dia by trim[k], side B on dib by its complement, so the total
 * load is constant. Unit C (1.14 x 1.15 um, about 2.2 fF): a step of 3.1-3.3 mV at ss_cold
-* and a range of +-48 mV (comparator and offset benches); 3.7 mV mid-code and +-81 mV at
+* and a range of +-48 mV (comparator and offset benches); 3.5 mV mid-code and +-83 mV at
 * ff_hot. A 1.5 mV step could not cover 5 sigma plus the systematic kick (design notes).
 * Switches: W doubles with the units from bit 1 up (bits 0 and 1 at minimum width), so each
 * bit's R_on times its C is about the same and bp is held near vss as the node falls.

@@ -39,7 +39,7 @@ offset plus the systematic kickback part (+-25 to +-42 mV). A column with a few 
 in the direction of the systematic part would run out of trim and raise cal_fail.
 
 Now: the trim unit is larger. The comparator bench gives a 3.1 mV step and +-48 mV range at
-ss_cold, a 3.7 mV mid-code step and +-81 mV at ff_hot; a one-sided residual of one step stays
+ss_cold, a 3.5 mV mid-code step and +-83 mV at ff_hot; a one-sided residual of one step stays
 within the offset row's 4 mV at ss_cold (rows ``trim_step`` and ``trim_range``). The offset
 bench prints cal_fail for every run, and the row ``trim_covers_ff_hot`` runs it with 10
 mismatch samples at ff_hot: none raised cal_fail (trim codes 13 to 16), though the residual

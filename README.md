@@ -39,12 +39,12 @@ signoff/pending are not met or not built.
 | Column settling to 1/4 LSB | within 3 ns | 0.79 ns | settle, ss_cold |
 | TTC-predicted -3 dB bandwidth against .ac | within 20% | 128.8 MHz against 128.1 MHz: 0.54% | ttc, tt |
 | Calibration done and first valid code after reset release | within 1 us | 0.347 us | column, tt (same at ss_cold, ff_hot) |
-| Energy per result, worst of 17 conversions | at most 4 pJ | 2.87 pJ (3.51 pJ at ff_hot) | column, tt |
+| Energy per result, worst of 17 conversions | at most 4 pJ | 2.92 pJ | column, tt |
 | Model against transistors | within 0.25 LSB | not built (pending) | - |
 | Stretch: 40 samples within 1 LSB | | runs in CI | column, ss_cold |
 
-Block figures (own rows, schematic): comparator decision 1.09 ns for +-1/4 LSB at ss_cold
-(budget 1.2 ns); trim step 3.1 mV, range +-48 mV at ss_cold (+-81 mV at ff_hot); DAC MSB trial
+Block figures (own rows, schematic): comparator decision 1.11 ns for +-1/4 LSB at ss_cold
+(budget 1.2 ns); trim step 3.1 mV, range +-48 mV at ss_cold (+-83 mV at ff_hot); DAC MSB trial
 settled to 1/8 LSB in 0.41 ns at ss_cold; colsw injection on opening -0.67 mV at ss_cold and
 +0.07 mV at ff_hot; bitcell writes both ways at every corner, branch lag 0.120 ns at ss_cold. The
 review table (docs/review.md) and the design notes (docs/design-notes.md) give the runs.

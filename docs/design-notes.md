@@ -88,32 +88,44 @@ The capdac bench at ss_cold (`signoff sim capdac ss_cold`) settles the MSB trial
    cores. Fix: the tool sets one BLAS thread before numpy is imported.
 9. **Trim step of the plan cannot cover its range.** Five bits at 1.5 mV give at most +-23 mV,
    less than 5 sigma plus the systematic kickback part (+-25 to +-42 mV). Fix: the trim bank's
-   unit is larger: step 3.1 mV and range +-48 mV at ss_cold, mid-code step 3.7 mV and range
-   +-81 mV at ff_hot (`signoff sim comparator ss_cold`, `... ff_hot`). A residual of one step
+   unit is larger: step 3.1 mV and range +-48 mV at ss_cold, mid-code step 3.5 mV and range
+   +-83 mV at ff_hot (`signoff sim comparator ss_cold`, `... ff_hot`). A residual of one step
    stays within the offset row's 4 mV at ss_cold. Offset bench with mismatch
    (`signoff sim ... offset --corner ss_cold --samples 40`): 40 of 40 within 4 mV, residual
    0.19-3.31 mV, trim codes 10-16. At ff_hot (`--corner ff_hot --samples 10`): no sample
    raised cal_fail (trim codes 13-16, far from the ends), but the residual reached 6.06 mV in
    4 of 10 samples, as the step grows to about 5 mV there; that is 0.33 LSB in the code error
    budget, and the offset row is held at ss_cold only.
-10. **Decision test at ff_hot.** The comparator bench's +-1/4 LSB test about the trip point found
-    by three firings at code 16 did not move the output at ff_hot (the output stayed low).
-    Cause, as far as the runs show: the kick onto the floating input (37 mV peak at ff_hot,
-    17 mV at ss_cold) leaves a residue that depends on the previous decision, and at ff_hot it
-    exceeds 4 mV (the trip point of a driven input differs by 5.6 mV). Not fixed: the decision
-    time row is at ss_cold, where the test passes (1.09 ns); the column bench at ff_hot shows
-    whether codes move.
+10. **The comparator's trip point followed its last decision.** The comparator bench's test
+    (-1/4, +1/4, -1/4 LSB about the trip point found with three firings at one input) did not
+    move the output at tt and ff_hot: after a 0, +1/4 LSB still gave 0 (`signoff sim
+    comparator tt`, `... ff_hot`); at ss_cold it passed. First guess, tried and wrong: the
+    floating bottom plates of the trim bank's off units. They do walk (with NMOS switches to
+    vss a plate rests at 0 V, falls to -0.5 V in each firing, and its resting level crept from
+    0 to 0.27 V over nine firings at tt), but PMOS switches to vdd, which keep the plates
+    reverse-biased, left the test failing with the same numbers, and the operating point at
+    ss_cold no longer converged; reverted. Cause: lata and latb drove the NAND2 SR latch
+    directly, and a NAND2 input's load (its Miller part) depends on the gate's output, so the
+    two regenerating nodes were loaded unequally by the stored decision, a hysteresis of more
+    than 4 mV. Fix: one kit inverter on each of lata and latb, into a NOR2 SR latch: both
+    inverters are in the same state at every reset and at the start of every decision. The
+    test now passes at tt (decision 0.57 ns) and ss_cold (1.11 ns, was 1.09 ns with the
+    NAND2 latch; budget 1.2 ns); a row (decision_follows) holds it at every corner.
 11. **capdac bench printed lsb_mv in volts.** Fixed in the deck.
 12. **offset bench used v(vdd) without saving it.** Found before its first run; fixed.
 13. **offset and ttc benches lacked the kit cells.** The command benches got only the listed
     blocks from signoff; the kit cells are now in their cell lists.
+14. **offset bench: comparisons in ngspice's control language.** `>` and `<` are redirections
+    there; the first full run failed on them. Fix: `gt`, `ge`, `lt`, `le`. Its second run lost
+    the bisection's vectors with each transient's plot; they are now made before the first
+    analysis, in the const plot.
 
 ## Calibration with colsw closed and in the frame (R1)
 
 The calibration runs in the conversion frame: colsw opens at c3, col floats on its full
 capacitance, and the comparator fires in the SAR slots c5-c7. The comparator bench shows what a
 closed colsw would miss. At ss_cold the trip point with the input floating on about 270 fF and
-with it driven through 200 ohm differ by 0.41 mV; at ff_hot by 5.6 mV (`kick_offset_mv`,
+with it driven through 200 ohm differ by 0.43 mV; at ff_hot by 5.5 mV (`kick_offset_mv`,
 `signoff sim comparator ss_cold` and `... ff_hot`). The kick dips the floating input by 17 mV
 at ss_cold and 37 mV at ff_hot (peak), against 0.8 and 1.6 mV on the driven VCM side. A trim
 found with colsw closed would leave that difference (up to 0.3 LSB at ff_hot) untrimmed, on
