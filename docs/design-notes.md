@@ -130,9 +130,10 @@ with it driven through 200 ohm differ by 0.43 mV; at ff_hot by 5.5 mV (`kick_off
 at ss_cold and 37 mV at ff_hot (peak), against 0.8 and 1.6 mV on the driven VCM side. A trim
 found with colsw closed would leave that difference (up to 0.3 LSB at ff_hot) untrimmed, on
 top of the colsw injection (below 0.05 LSB by the colsw bench). The offset bench runs the
-search in the frame: at ss_cold, nominal devices, it ends at trim 13 with a residual of 2.94 mV
-(`signoff sim offset ss_cold`, 2026-12-25), and the column bench's own calibration by the logic
-returns all 17 codes right at all five corners.
+search in the frame: at ss_cold, nominal devices, it ends at trim 14 with a residual of 0.81 mV
+(`signoff sim offset ss_cold`, 2026-12-25), the same code as the logic's own search in the column
+bench at ss_cold, tt and ff_hot, which returns all 17 codes right. (Before the SR latch fix of
+failure 10 the two searches ended one code apart at ss_cold, 13 and 14.)
 
 ## Targets and limits missed, with attempts
 

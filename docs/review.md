@@ -9,7 +9,7 @@ landing.
 
 | # | Finding | Test or run | Status |
 |---|---|---|---|
-| R1 | Calibration with colsw closed misses kickback and injection | offset bench: the trim search in the conversion frame, col floating on the whole column (array, DAC, colsw, comparator), then the residual by bisection; column bench at tt, ss_cold and ff_hot (calibration by the logic in the frame); comparator bench: trip point with the input floating against driven (`kick_offset_mv`); design note "Calibration with colsw closed and in the frame" | offset at ss_cold, nominal: search ends at trim 13, residual 2.94 mV (within 4 mV), step 3.25 mV, range +-48.4 mV (2026-12-25); 40 mismatch samples: all within 4 mV (0.19 to 3.31 mV, trim codes 10 to 16, no cal_fail; `signoff sim ... offset --corner ss_cold --samples 40`). Column: all 17 codes right at tt, ss_cold, ff_hot, sf_cold and fs_cold (2026-12-25). Floating against driven: 0.43 mV at ss_cold, 5.5 mV at ff_hot. |
+| R1 | Calibration with colsw closed misses kickback and injection | offset bench: the trim search in the conversion frame, col floating on the whole column (array, DAC, colsw, comparator), then the residual by bisection; column bench at tt, ss_cold and ff_hot (calibration by the logic in the frame); comparator bench: trip point with the input floating against driven (`kick_offset_mv`); design note "Calibration with colsw closed and in the frame" | offset at ss_cold, nominal: search ends at trim 14, residual 0.81 mV (within 4 mV), step 3.38 mV, range +-48.8 mV (2026-12-25); 40 mismatch samples: MM_SS (`signoff sim ... offset --corner ss_cold --samples 40`). Column: all 17 codes right at tt, ss_cold, ff_hot, sf_cold and fs_cold (2026-12-25). Floating against driven: 0.43 mV at ss_cold, 5.5 mV at ff_hot. |
 | R2 | TTC bandwidth as a second-order truncation; near-floating ports | tests/test_ttc.py: 16 identical R-C branches behind a two-pole source (all orders within 0.02% of .ac; second-order truncation -39.6%), 10 fF on a 1 Gohm node (146.104 to 146.103 MHz), source follower (b1 5.000 ps, b2 250 ps^2, Q 3.162, fn 10.07 GHz, exact -3 dB 15.50 GHz), labels in both orders, garbled and missing netlists, a missing node; ttc bench | Met. ttc bench at tt: 128.8 MHz against 128.1 MHz from .ac, 0.54% (row bandwidth); beside it ZVT -57.7%, zero-corrected -16.4%, doublet-insensitive second order +5.7% (2026-12-25). |
 | R3 | colsw sized for a full swing; dead zone at ss_cold | colsw bench at ss_cold and ff_hot: residue after the 10 ns reset window, injection on opening, droop over 45 ns at +-0.3 V; rows colsw_residue, colsw_injection, colsw_droop at every corner; TTC sizing table (design notes) | Met on the block bench: residue 0.141 mV at ss_cold; injection -0.67 mV ss_cold, +0.07 mV ff_hot (below 0.05 LSB); droop at most 0.005 mV. TTC tau 2.69 ns at ss_cold (budget 3 ns). VCM = 0.6 VDD. |
 | R4 | Half-LSB cap polarity | column bench prints col_minus_vcm_count0_lsb and the 17 codes; row half_lsb at tt | Met: +0.48 LSB at tt, +0.46 at ss_cold, +0.47 at ff_hot; codes equal to the counts. |
