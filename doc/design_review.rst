@@ -42,8 +42,8 @@ Now: the trim unit is larger. The comparator bench gives a 3.1 mV step and +-48 
 ss_cold, a 3.5 mV mid-code step and +-83 mV at ff_hot; a one-sided residual of one step stays
 within the offset row's 4 mV at ss_cold (rows ``trim_step`` and ``trim_range``). The offset
 bench prints cal_fail for every run, and the row ``trim_covers_ff_hot`` runs it with 10
-mismatch samples at ff_hot: none raised cal_fail (trim codes 13 to 16), though the residual
-there reached 6 mV (0.33 LSB), as the step grows to about 5 mV.
+mismatch samples at ff_hot: none raised cal_fail (trim codes 14 to 16), though the residual
+there reached 5.9 mV (0.32 LSB), as the step grows to about 5 mV.
 
 4. Nothing says that the input word must hold through the whole search
 ------------------------------------------------------------------------

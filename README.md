@@ -35,7 +35,7 @@ signoff/pending are not met or not built.
 | Main function at typical: worst code error, 17 counts | within 1 LSB | 0 LSB, codes 0..16 all equal to the counts | column, tt |
 | Code error, 17 counts, every corner (extracted array) | within 1 LSB | 0 LSB at tt, ss_cold, ff_hot, sf_cold, fs_cold on the schematic; the array is not drawn (pending) | column, each corner |
 | Codes returned in 17 frames | 17 | 17 at every corner run | column |
-| Offset after the start-up search, 38 of 40 samples within 4 mV | 95% | MM_SS; nominal devices: 0.81 mV at trim 14, step 3.38 mV, range +-48.8 mV | offset, ss_cold, 40 samples |
+| Offset after the start-up search, 38 of 40 samples within 4 mV | 95% | 40 of 40 samples within 4 mV (residual 0.19 to 3.19 mV, trim codes 11 to 16, no cal_fail); nominal devices: 0.81 mV at trim 14, step 3.38 mV, range +-48.8 mV | offset, ss_cold, 40 samples |
 | Column settling to 1/4 LSB | within 3 ns | 0.79 ns | settle, ss_cold |
 | TTC-predicted -3 dB bandwidth against .ac | within 20% | 128.8 MHz against 128.1 MHz: 0.54% | ttc, tt |
 | Calibration done and first valid code after reset release | within 1 us | 0.347 us | column, tt (same at ss_cold, ff_hot) |

@@ -91,11 +91,13 @@ The capdac bench at ss_cold (`signoff sim capdac ss_cold`) settles the MSB trial
    unit is larger: step 3.1 mV and range +-48 mV at ss_cold, mid-code step 3.5 mV and range
    +-83 mV at ff_hot (`signoff sim comparator ss_cold`, `... ff_hot`). A residual of one step
    stays within the offset row's 4 mV at ss_cold. Offset bench with mismatch
-   (`signoff sim ... offset --corner ss_cold --samples 40`): 40 of 40 within 4 mV, residual
-   0.19-3.31 mV, trim codes 10-16. At ff_hot (`--corner ff_hot --samples 10`): no sample
-   raised cal_fail (trim codes 13-16, far from the ends), but the residual reached 6.06 mV in
-   4 of 10 samples, as the step grows to about 5 mV there; that is 0.33 LSB in the code error
-   budget, and the offset row is held at ss_cold only.
+   (`signoff sim ... offset --corner ss_cold --samples 40`, after the SR latch fix of failure
+   10): 40 of 40 within 4 mV, residual 0.19-3.19 mV, trim codes 11-16 (before the fix:
+   0.19-3.31 mV, codes 10-16). At ff_hot (`--corner ff_hot --samples 10`): no sample raised
+   cal_fail (trim codes 14-16, far from the ends), but the residual exceeded 4 mV in 2 of 10
+   samples (at most 5.94 mV; before the fix 4 of 10, 6.06 mV), as the step grows to about
+   5 mV there; that is 0.32 LSB in the code error budget, and the offset row is held at
+   ss_cold only.
 10. **The comparator's trip point followed its last decision.** The comparator bench's test
     (-1/4, +1/4, -1/4 LSB about the trip point found with three firings at one input) did not
     move the output at tt and ff_hot: after a 0, +1/4 LSB still gave 0 (`signoff sim
