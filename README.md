@@ -27,21 +27,23 @@ Every figure below is from the **schematic** (hand-written transistor cells with
 loads): nothing is drawn or extracted yet, and there is no model yet. Runs are
 `signoff sim -j 1 signoff/roamac.toml BENCH --corner CORNER --samples 0` (nominal devices) made on
 2026-12-25; `signoff run signoff/roamac.toml` in CI makes them again at every corner, with the
-mismatch samples, and its table (build/signoff/roamac/spec/table.md) is the record. Rows in
+mismatch samples, and its table (build/signoff/roamac/spec/table.md) is the record. The CI run
+of 2026-12-25 in a fresh clone gave the same figures: 24 of 31 rows met, the 7 open ones being
+the model, the logic's bench and the flow, which are not built (SIGNOFF OPEN). Rows in
 signoff/pending are not met or not built.
 
 | Row (specification) | Limit | Figure | Run |
 |---|---|---|---|
 | Main function at typical: worst code error, 17 counts | within 1 LSB | 0 LSB, codes 0..16 all equal to the counts | column, tt |
 | Code error, 17 counts, every corner (extracted array) | within 1 LSB | 0 LSB at tt, ss_cold, ff_hot, sf_cold, fs_cold on the schematic; the array is not drawn (pending) | column, each corner |
-| Codes returned in 17 frames | 17 | 17 at every corner run | column |
+| Codes returned in 17 frames | 17 | 17 at every corner | column, each corner |
 | Offset after the start-up search, 38 of 40 samples within 4 mV | 95% | 40 of 40 samples within 4 mV (residual 0.19 to 3.19 mV, trim codes 11 to 16, no cal_fail); nominal devices: 0.81 mV at trim 14, step 3.38 mV, range +-48.8 mV | offset, ss_cold, 40 samples |
 | Column settling to 1/4 LSB | within 3 ns | 0.79 ns | settle, ss_cold |
 | TTC-predicted -3 dB bandwidth against .ac | within 20% | 128.8 MHz against 128.1 MHz: 0.54% | ttc, tt |
 | Calibration done and first valid code after reset release | within 1 us | 0.347 us | column, tt (same at ss_cold, ff_hot) |
 | Energy per result, worst of 17 conversions | at most 4 pJ | 2.92 pJ | column, tt |
 | Model against transistors | within 0.25 LSB | not built (pending) | - |
-| Stretch: 40 samples within 1 LSB | | runs in CI | column, ss_cold |
+| Stretch: 40 samples within 1 LSB | within 1 LSB | 0 LSB in all 40 samples | column, ss_cold, 40 samples (CI run) |
 
 Block figures (own rows, schematic): comparator decision 1.11 ns for +-1/4 LSB at ss_cold
 (budget 1.2 ns); trim step 3.1 mV, range +-48 mV at ss_cold (+-83 mV at ff_hot); DAC MSB trial
@@ -82,7 +84,8 @@ requirements.txt) and runs `make check`. Tools the project needs on PATH: ngspic
 IHP SG13G2 kit under PDK_ROOT, Verilator, Python 3 with numpy, and **signoff**, the project's
 sign-off command (`signoff help`). Only a last line reading **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that all that failed is on the pending list (signoff/pending), which CI
-prints. CI wall time: CI_WALL (8 cores).
+prints. CI wall time: 41 min on 8 cores (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25:
+302 core-minutes, most of them the column's 40 mismatch samples and the offset bench's 50).
 
 Other targets: `make bench B=NAME C=CORNER` (one bench at one corner), `make size` (the TTC
 tool's sizing tables), `make stimuli` (rewrites the generated bench stimuli).

@@ -16,6 +16,6 @@ landing.
 | R5 | PMOS-input StrongARM with NMOS-style gate and latch | comparator bench: 10-cycle activity run, decisions counted by the clock's half and cmp_en; rows clock_gate_disabled, clock_gate_high_half, clock_gate_enabled at every corner | Met at ss_cold and ff_hot: 0 decisions disabled, 0 in high halves, 5 of 5 enabled. |
 | R6 | Trim sensitivity varies across corners; step, range, code 17, cal_fail | comparator bench: offset at codes 0, 15, 16, 31, step and range; offset bench prints trim_step_mv, trim_range_mv (nominal) and cal_fail; rows trim_step (ss_cold), trim_range (every corner); code 17 passes with valid and `over` marks 18 and more in the logic | Step 3.1 mV and range +-48 mV at ss_cold; mid-code step 3.5 mV, mean step 5.4 mV, range +-83 mV at ff_hot. The logic bench for 17, 18 and cal_fail is not built yet (pending). |
 | R7 | Settling bench lacked row drivers, compute line and a write | settle bench: the column without the logic, weights written through wl/bl (complement, then the pattern), 0 to 16 timed from the compute edge at the row-driver input, VREF from its source | Met: 0.79 ns at ss_cold (limit 3 ns, row settling; 2026-12-25). |
-| R8 | CI time: the column run's time | column run at tt on one core, timed | Missed target: 2 min 29 s at tt, 2 min 58 s at ss_cold and ff_hot, 2 min 40 s at sf_cold and fs_cold (target 1.5 min); attempts in the design notes. The CI wall time is in the README. |
+| R8 | CI time: the column run's time | column run at tt on one core, timed | Missed target: 2 min 29 s at tt, 2 min 58 s at ss_cold and ff_hot, 2 min 40 s at sf_cold and fs_cold (target 1.5 min); attempts in the design notes. CI wall time: 41 min on 8 cores in a fresh clone (README). |
 | R9 | Half cycles at the slow corner | comparator bench: decision time of a +-1/4 LSB input about the trip point at ss_cold (row decision_time); capdac bench: MSB trial settled to 1/8 LSB (row dac_settle); the flow's SDC | Decision 1.11 ns at ss_cold (budget 1.2 ns; 0.57 ns at tt, 0.40 ns at ff_hot); the output follows -1/4, +1/4, -1/4 LSB at all five corners (row decision_follows, after the fix of design-notes failure 10); DAC 0.41 ns to 1/8 LSB at ss_cold (budget 1.0 ns). The flow is not built yet: its SDC rules are in rtl/roamac_sar.sv and the pending list. |
 | R10 | Sixteen columns calibrating in turn | logic bench with the column count as a parameter | Pending: the logic's bench is not built yet. The logic keeps the search bit-parallel by construction (one phase counter; the trim register is the column's own). |
