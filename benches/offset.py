@@ -95,7 +95,7 @@ def deck_text(header, netlist, vdd, full):
     # Vectors made before the first analysis live in the const plot and outlive every
     # transient; those made after one would vanish with its plot at the next.
     c = ["let " + v + " = 0" for v in (
-        "failed code bit trial tb lo hi mid vh nd maj vos vos_n vos_0 vos_31 code_n c0 c31"
+        "code bit trial tb lo hi mid vh nd maj vos vos_n vos_0 vos_31 code_n c0 c31"
         " step range offset_mv within calfail").split()]
 
     def frame():

@@ -211,9 +211,12 @@ def main(argv=None):
         print("DAC: bit-4 bottom plate (32 Cm), col held at VCM, ss_cold; budget 0.2 ns")
         print(f"  {'WN_um':>6} {'WP_um':>6} {'tau0_d0_ns':>11} {'tau0_d1_ns':>11}")
         ok = []
+        drawn = None
         for wn, wp in cands:
             rows = dac_table(out, hdr, {"capdac": {"XN4": f"{wn:g}u", "XP4": f"{wp:g}u"}},
                              tag0=f"dac_n{wn:g}")
+            if (wn, wp) == (n_now, p_now):
+                drawn = rows
             t0, t1 = rows[0][1]["bit4"].tau0, rows[1][1]["bit4"].tau0
             print(f"  {wn:6g} {wp:6g} {t0 * 1e9:11.4f} {t1 * 1e9:11.4f}")
             if max(t0, t1) <= 0.2e-9:
@@ -222,7 +225,7 @@ def main(argv=None):
               f"{n_now:g} um (the 1/8-LSB settle in the DAC half cycle is checked by the capdac bench)")
         print("DAC: every bit as drawn, ss_cold (d = 0: bottom plates at VREF; d = 1: at VSS)")
         print(f"  {'port':>5} {'C_fF':>7} {'tau0_d0_ns':>11} {'tau0_d1_ns':>11}")
-        rows = dac_table(out, hdr)
+        rows = drawn
         for label in ["bit4", "bit3", "bit2", "bit1", "bit0", "half"]:
             a, b = rows[0][1][label], rows[1][1][label]
             print(f"  {label:>5} {a.c * 1e15:7.1f} {a.tau0 * 1e9:11.4f} {b.tau0 * 1e9:11.4f}")
