@@ -167,6 +167,12 @@ def test_cli_json_and_ac(tmp_path):
     (["tests/cases/ttc_source_follower.sp", "--input", "vin", "--output", "nonode"], ["nonode"]),
     (["tests/cases/ttc_source_follower.sp", "--input", "vin", "--output", "s", "--port", "cx:s:0:lots"],
      ["lots"]),
+    (["tests/cases/ttc_lc_ladder.sp", "--input", "vin", "--output", "out"],
+     ["ttc_lc_ladder.sp:4", "inductor l1", "not supported"]),
+    (["tests/cases/ttc_lc_sections.sp", "--input", "vin", "--output", "out", "--ac"],
+     ["ttc_lc_sections.sp:5", "inductor x1.l1", "not supported"]),
+    (["tests/cases/ttc_garbled_cap.sp", "--input", "vin", "--output", "a"],
+     ["capacitor c2", "ttc_garbled_cap.sp:6"]),
 ])
 def test_cli_failures(args, words):
     p = run_cli(*args)
@@ -213,7 +219,7 @@ def test_sixteen_branches():
     err = lambda f: 100.0 * (f - ac.f3db_hz) / ac.f3db_hz
     print(f"16 branches: .ac {ac.f3db_hz / 1e6:.1f} MHz; all orders {r.f_pred_hz / 1e6:.1f} MHz "
           f"({err(r.f_pred_hz):+.2f}%); second-order truncation {r.f_trunc2_hz / 1e6:.1f} MHz "
-          f"({err(r.f_trunc2_hz):+.1f}%); doublet-insensitive second order {r.f_2nd_hz / 1e6:.1f} MHz "
+          f"({err(r.f_trunc2_hz):+.1f}%); second-order estimate {r.f_2nd_hz / 1e6:.1f} MHz "
           f"({err(r.f_2nd_hz):+.1f}%); ZVT {r.f_zvt_hz / 1e6:.1f} MHz ({err(r.f_zvt_hz):+.1f}%)")
     assert len(r.ports) == 18
     branch = [p for p in r.ports if p.name.startswith("c.xq")]
@@ -273,6 +279,80 @@ def test_near_floating_port():
 ])
 def test_near_floating_rule(tau, flag):
     assert sorted(A.near_floating(np.array(tau))) == flag
+
+
+# ---------------------------------------------------------------------------
+# Inductors, capacitor loops, capacitor values and a pole-zero doublet.
+
+
+def test_inductor_refused():
+    # the ladder's .ac is fine, its TTC analysis would short l1 and l3
+    ac = ac_bandwidth(case("ttc_lc_ladder.sp"), "vin", "out", fstart=1e6, fstop=1e11)
+    assert rel(ac.f3db_hz, 1.0e9) < 0.01
+    with pytest.raises(TTCError, match=r"inductor l1 is not supported"):
+        analyse(case("ttc_lc_ladder.sp"), "vin", "out")
+    with pytest.raises(TTCError, match=r"inductor x1\.l1 is not supported"):
+        analyse(case("ttc_lc_sections.sp"), "vin", "out")
+
+
+def test_capacitor_loop_has_no_complex_poles():
+    net = case("ttc_cap_loop.sp")
+    r = analyse(net, "vin", "a")
+    ac = ac_bandwidth(net, "vin", "a", fstart=1e5, fstop=1e12)
+    lam = np.linalg.eigvals(r.R * r.c[None, :])
+    small = np.abs(lam) < 1e-9 * np.abs(lam).max()
+    assert small.sum() == 3                 # three independent capacitor loops
+    assert np.all(np.abs(lam[small]) < 1e-20)
+    assert not r.complex_poles
+    assert "complex poles" not in r.report()
+    assert rel(r.f_pred_hz, ac.f3db_hz) < 0.01
+
+
+def test_complex_pole_floor():
+    # the loop case's eigenvalues as one rounding gave them: its numerical
+    # zeros include a complex pair, which a test without a floor calls poles
+    loop = np.array([3.849e-10, 1.468e-10, 4.830e-11, -1.183e-26,
+                     -3.333e-27 + 5.287e-27j, -3.333e-27 - 5.287e-27j])
+    assert np.any(np.abs(loop.imag) > 1e-6 * np.abs(loop))
+    assert not A.complex_poles(loop)
+    assert A.complex_poles(np.array([1e-9 + 5e-10j, 1e-9 - 5e-10j, 2e-11]))
+    assert A.complex_poles(np.array([1e-9, 2e-12 + 1e-12j, 2e-12 - 1e-12j]))  # small, but above the floor
+    assert not A.complex_poles(np.array([]))
+
+
+def test_capacitor_errors_name_the_element(tmp_path):
+    with pytest.raises(TTCError) as exc:
+        analyse(case("ttc_garbled_cap.sp"), "vin", "a")
+    assert "capacitor c2 (ttc_garbled_cap.sp:6)" in str(exc.value)
+    net = tmp_path / "negative.sp"
+    net.write_text("* a negative capacitor in a subcircuit\nvin in 0 dc 0\nr1 in a 1k\n"
+                   ".subckt unit top\nc1 top 0 -1p\n.ends\nxu a unit\n.end\n")
+    with pytest.raises(TTCError, match=r"capacitor c\.xu\.c1 \(negative\.sp:5\) measures .* not a positive"):
+        analyse(str(net), "vin", "a")
+
+
+def test_doublet():
+    # the second-order estimate is the w^2 term of |H|^2, where a doublet
+    # below the bandwidth weighs as 1/p^2: it reads far low, the all-orders
+    # prediction does not
+    net = case("ttc_doublet.sp")
+    r = analyse(net, "vin", "col")
+    ac = ac_bandwidth(net, "vin", "col", fstart=1e4, fstop=1e11)
+    err = lambda f: 100.0 * (f - ac.f3db_hz) / ac.f3db_hz
+    print(f"doublet: .ac {ac.f3db_hz / 1e6:.2f} MHz; all orders {r.f_pred_hz / 1e6:.2f} MHz "
+          f"({err(r.f_pred_hz):+.2f}%); second-order estimate {r.f_2nd_hz / 1e6:.2f} MHz "
+          f"({err(r.f_2nd_hz):+.1f}%); zero-corrected {err(r.f_zc_hz):+.1f}%")
+    assert rel(ac.f3db_hz, 87.2e6) < 0.01
+    assert abs(err(r.f_pred_hz)) < 2.0
+    assert -75.0 < err(r.f_2nd_hz) < -65.0
+    assert err(r.f_zc_hz) < -25.0
+    assert not r.complex_poles and r.kind == "low-pass"
+    # X is the sum of 1/p^2 less that of 1/z^2: the doublet's share dominates it
+    x = (r.b1 ** 2 - 2 * r.b2) - (r.a1 ** 2 - 2 * r.h0 * r.a2) / r.h0 ** 2
+    assert rel(r.f_2nd_hz, 1 / (2 * np.pi * np.sqrt(x))) < 1e-9
+    p = np.sort(1 / np.abs(np.linalg.eigvals(r.R * r.c[None, :])))
+    z = 1 / (10e3 * 1.2e-12)
+    assert rel(x, np.sum(1 / p ** 2) - 1 / z ** 2) < 1e-6
 
 
 # ---------------------------------------------------------------------------

@@ -285,6 +285,19 @@ def _minus3db(resp, R, C, h, ro, H0, grid, iterations):
     return f3, kind, ref, grid, mag
 
 
+def complex_poles(lam, floor: float = 1e-9, tol: float = 1e-6) -> bool:
+    """True if an eigenvalue of R C (a time constant, pole -1/lambda) has an
+    imaginary part.  Eigenvalues below floor times the largest are numerical
+    zeros from loops of capacitors (about 1e-25 s against ns), whose rounding
+    can come out as complex pairs: they are not poles and are left out."""
+    lam = np.asarray(lam, complex)
+    mags = np.abs(lam)
+    if mags.size == 0 or mags.max() == 0:
+        return False
+    poles = lam[mags > floor * mags.max()]
+    return bool(np.any(np.abs(poles.imag) > tol * np.abs(poles)))
+
+
 def near_floating(tau0: np.ndarray, ratio: float = 100.0) -> list[int]:
     """Ports whose tau^0 is over 'ratio' times that of the next port in the
     sorted list, counted from the top: the ports above the first such gap.

@@ -53,7 +53,7 @@ class Port:
     r0: float = 0.0                # ohm, R_ii
     tau0: float = 0.0              # s
     near_floating: bool = False
-    specs: list = field(default_factory=list, repr=False)  # (member, measure key, value)
+    specs: list = field(default_factory=list, repr=False)  # (member, measure key, value, where)
 
 
 @dataclass
@@ -314,7 +314,7 @@ def _find_ports(flat: FlatNetlist, extra: list[ExtraPort], merge: bool, lumped=(
             index[pair] = len(ports)
             ports.append(port)
         port.members.append(name)
-        port.specs.append((name, key, val))
+        port.specs.append((name, key, val, where))
     for p in ports:
         if len(p.members) > 1:
             p.name = f"{p.members[0]}(+{len(p.members) - 1})"
@@ -343,6 +343,12 @@ def analyse(netlist: str, input: str, output: str, header: str | None = None,
     t0 = time.monotonic()
     extra = [p if isinstance(p, ExtraPort) else ExtraPort.parse(p) for p in (ports or [])]
     flat = _prepare(netlist, header)
+    # An inductor is a short in the low-frequency solution, which would drop
+    # its time constants without a word, so it is refused.
+    for e in flat.elements:
+        if e.letter == "l":
+            raise TTCError(f"{e.where}: inductor {e.hier} is not supported: the tool's ports are "
+                           "capacitors, and the low-frequency solution would short it")
     src = _input_source(flat, input)
     out_node = _node(flat, output, "output")
     if out_node == "0":
@@ -360,21 +366,29 @@ def analyse(netlist: str, input: str, output: str, header: str | None = None,
     # side circuits: one per distinct capacitor specification
     meas_keys: list = []
     side = []
-    side_names: dict[int, str] = {}
+    side_names: dict[int, list] = {}
     for p in plist:
-        for name, key, val in p.specs:
-            if key is not None and key not in meas_keys:
-                k = len(meas_keys)
-                meas_keys.append(key)
-                side_names[k] = name
-                kind, rest = key
-                side.append(f"vttc_m{k} ttc_m{k} 0 dc 0 ac 1")
-                if kind == "c":
-                    rest_t = [t for t in rest.split() if not t.startswith("ic=")]
-                    side.append(f"cttc_m{k} ttc_m{k} 0 {' '.join(rest_t)}")
-                else:
-                    side.append(f"xttc_m{k} ttc_m{k} 0 {rest}")
-    skip = {name for p in plist for name, key, val in p.specs if key is not None}
+        for name, key, val, where in p.specs:
+            if key is None:
+                continue
+            if key in meas_keys:
+                side_names[meas_keys.index(key)].append(f"{name} ({where})")
+                continue
+            k = len(meas_keys)
+            meas_keys.append(key)
+            side_names[k] = [f"{name} ({where})"]
+            kind, rest = key
+            side.append(f"vttc_m{k} ttc_m{k} 0 dc 0 ac 1")
+            if kind == "c":
+                rest_t = [t for t in rest.split() if not t.startswith("ic=")]
+                side.append(f"cttc_m{k} ttc_m{k} 0 {' '.join(rest_t)}")
+            else:
+                side.append(f"xttc_m{k} ttc_m{k} 0 {rest}")
+    def capacitors(k):
+        names = side_names[k]
+        return ("capacitor " if len(names) == 1 else "capacitors ") + ", ".join(names)
+
+    skip = {name for p in plist for name, key, val, where in p.specs if key is not None}
     # each port: a current source into n1 (out of n2), and a 0 F capacitor in
     # place of the removed ones, which adds no admittance but keeps the node
     # in ngspice's matrix, so a node left without a DC path is reported as a
@@ -433,9 +447,14 @@ def analyse(netlist: str, input: str, output: str, header: str | None = None,
                 crow = spice.read_rows(os.path.join(wd, "ttc_cap.txt"), [len(ch) for ch in mchunks])
                 caps = list(np.concatenate(crow))
         except spice.SpiceError as exc:
+            # the side circuit that measures a value is named by its capacitors
             def rename(msg):
-                return re.sub(r"\b[cx]ttc_m(\d+) ttc_m\d+ 0\b",
-                              lambda m: f"{side_names[int(m.group(1))]} (its value)", msg)
+                m = re.search(r"\b[cx]ttc_m(\d+)\b", msg)
+                if m is None:
+                    return msg
+                k = int(m.group(1))
+                head = msg.split(" | ")[0].rstrip(": ")
+                return f"{head}: {capacitors(k)}, value {meas_keys[k][1]}"
             raise _spice_error(exc, tmp, keep, rename) from None
     finally:
         if tmp and not keep:
@@ -447,11 +466,11 @@ def analyse(netlist: str, input: str, output: str, header: str | None = None,
     for k, key in enumerate(meas_keys):
         c = -caps[k].imag / w_cap
         if not (c > 0 and math.isfinite(c)):
-            raise TTCError(f"capacitor '{key[1]}' measures {c:.3g} F: not a positive capacitance")
+            raise TTCError(f"{capacitors(k)} measures {c:.3g} F: not a positive capacitance")
         cval[key] = c
     for p in plist:
         total = 0.0
-        for name, key, val in p.specs:
+        for name, key, val, where in p.specs:
             total += cval[key] if key is not None else val
         p.c = total
 
@@ -524,8 +543,7 @@ def analyse(netlist: str, input: str, output: str, header: str | None = None,
         if f_tr is None:
             why["f_trunc2_hz"] = "the second-order truncation does not fall 3 dB"
 
-    lam = np.linalg.eigvals(R * C[None, :])
-    cplx = bool(np.any(np.abs(lam.imag) > 1e-6 * np.abs(lam)))
+    cplx = A.complex_poles(np.linalg.eigvals(R * C[None, :]))
 
     order = sorted(range(n), key=lambda i: -plist[i].tau0)
     perm = np.array(order)

@@ -55,17 +55,28 @@ _HARMLESS = [re.compile(p, re.I) for p in (r"^\s*note:", r"no compatibility mode
 
 DONE_MARK = "ttc_done"
 
+_LINE_NO = re.compile(r"netlist line no\.\s*(\d+)", re.I)
 
-def _first_fatal(text: str) -> str | None:
+
+def _first_fatal(text: str, deck: str = "") -> str | None:
     lines = text.splitlines()
     for k, ln in enumerate(lines):
         if any(p.search(ln) for p in _HARMLESS):
             continue
         if any(p.search(ln) for p in _FATAL):
             msg = ln.strip()
-            # ngspice puts the offending line on the next line, indented
+            # ngspice puts the offending line on the next line, indented, or
+            # names its number in the deck a few lines before
             if k + 1 < len(lines) and lines[k + 1].startswith(" ") and lines[k + 1].strip():
-                msg += " | " + lines[k + 1].strip()
+                return msg + " | " + lines[k + 1].strip()
+            cards = deck.splitlines()
+            before = [b.strip() for b in lines[max(0, k - 8):k] if b.strip()][-4:]
+            for j in range(len(before) - 1, -1, -1):
+                m = _LINE_NO.search(before[j])
+                if m and 0 < int(m.group(1)) <= len(cards):
+                    if re.search(r"fatal error", msg, re.I) and j + 1 < len(before):
+                        msg = before[j + 1]  # ngspice's own complaint beats its exit line
+                    return msg + " | " + cards[int(m.group(1)) - 1].strip()
             return msg
     return None
 
@@ -95,7 +106,7 @@ def run(deck: str, workdir: str, name: str, timeout_s: float = 600.0) -> str:
     with open(os.path.join(workdir, name + ".log"), "w") as fh:
         fh.write(log)
     logpath = os.path.join(workdir, name + ".log")
-    fatal = _first_fatal(log)
+    fatal = _first_fatal(log, deck)
     if fatal is not None:
         if re.search(r"singular matrix|gmin stepping|source stepping|transient op", fatal, re.I):
             fatal += " (a node without a DC path? see --rshunt)"

@@ -92,8 +92,9 @@ Every failure raises `ttc.TTCError` with a one-line message.
    C_i C_j (R_ii R_jj - R_ij R_ji) = sum tau_i^0 tau_j^i; a1 = sum tau_i^0 H^i;
    a2 = sum tau_i^0 tau_j^i H^ij; Q = sqrt(b2)/b1; fn = 1/(2 pi sqrt(b2));
    ZVT bandwidth 1/(2 pi b1); zero-corrected 1/(2 pi sum tau_i^0 (1 - |H^i/H0|))
-   (Section VI-D); second-order [(b1^2 - 2 b2) - (a1^2 - 2 a0 a2)/a0^2]^-1/2,
-   in which pole-zero doublets cancel; and the all-orders prediction, the -3 dB
+   (Section VI-D); the second-order estimate
+   [(b1^2 - 2 b2) - (a1^2 - 2 a0 a2)/a0^2]^-1/2 (below); and the all-orders
+   prediction, the -3 dB
    of H(s) = H0 - s r_o^T C (I + s R C)^-1 h, scanned on a grid from 1/1000 of
    the slowest to 1000 times the fastest natural frequency and refined by
    bisection. `f_trunc2` is the -3 dB of the plain second-order truncation
@@ -110,11 +111,36 @@ Every failure raises `ttc.TTCError` with a one-line message.
    their real value. `b1_all_ps`, `b2_all_ps2` are b1, b2 with every port real.
 
 Capacitive loops make R singular (port voltages around a loop are dependent);
-that is a lower order, not an error. The tool stops on a non-finite or all-zero
-R, a singular R block on the near-floating ports, and a b1 that is not positive.
+that is a lower order, not an error. Their zero eigenvalues of R C come out
+near 1e-25 s with rounding, sometimes as complex pairs, so the complex-pole note
+leaves out eigenvalues below 1e-9 of the largest. The tool stops on a
+non-finite or all-zero R, a singular R block on the near-floating ports, and a
+b1 that is not positive. A message about a capacitor names the element and its
+netlist line (`c2 (net.sp:6)`, `c.x1.c1`, `x1.xc1`).
+
+## The second-order estimate
+
+`f_2nd_mhz` keeps |H(j w)|^2 / H0^2 to its w^2 term, whose coefficient is -X,
+with X = (b1^2 - 2 b2) - (a1^2 - 2 a0 a2)/a0^2. For real poles p_i and zeros z_i (in
+rad/s), X is the sum of 1/p_i^2 less the sum of 1/z_i^2, and the estimate is
+the -3 dB of 1/(1 + X w^2). A pole-zero doublet cancels in it only as far as
+its two ends are equal, and every pair weighs as 1/p^2, so the slowest
+features set it:
+
+- Doublets well above the bandwidth drop out. On the sixteen-branch case
+  (branches of 94 ps against a 146 MHz bandwidth) it is within 3% of .ac.
+- A doublet below or near the bandwidth does not. A node behind 1 kohm with a
+  1.2 pF side branch behind 10 kohm (doublet near 12-13 MHz, bandwidth
+  87 MHz) reads 70% low, and the zero-corrected estimate 35% low.
+
+It is printed for comparison only. The bandwidth figure is the all-orders
+prediction (`f_pred_mhz`), which matches .ac on both cases.
 
 ## Limits
 
+- Inductors (L elements, at the top level or inside an own subcircuit) are
+  refused with an error that names them. The low-frequency solution would
+  short them and lose their time constants.
 - Device capacitance inside kit models is not a port; give it as a lumped
   `--port` (the prediction then reads a little high against .ac otherwise).
 - Not flattened: `.if` inside own subcircuits, `poly`/`table`/`laplace`
