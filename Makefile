@@ -1,10 +1,14 @@
 # Roamac: build, run and check.
 #   make            build the SAR logic for ngspice's d_cosim (Verilator, from source)
 #   make column     the whole column at typical: write, calibrate, 17 conversions; prints the codes
-#   make check      the tests and `signoff run` on every configuration in signoff/
+#   make check      the tests, the array's GDS and rule margins, and `signoff run` on every
+#                   configuration in signoff/
+#   make gds        draw the array (build/gds/array.gds)
+#   make rules      LU.b and wide-metal margins of the drawn array
 #   make bench B=NAME C=CORNER    one bench at one corner (signoff sim)
 #   make stimuli    rewrite the generated bench stimuli (benches/inc/)
-#   make size       the TTC tool's tables for the switches (docs/design-notes.md keeps them)
+#   make size       the TTC tool's tables for the switches (doc/design-notes.md keeps them)
+#   make crossings  each block's short bench at every crossing (outside CI; J=N cores, default all)
 
 PYTHON   ?= python3
 BUILD    := build
@@ -15,7 +19,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= column
 C ?= tt
 
-.PHONY: all column check test signoff bench stimuli size deps clean
+.PHONY: all column check test signoff bench stimuli size deps clean gds rules
 
 all: $(SAR_SO)
 
@@ -39,11 +43,11 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SAR_SO)
+signoff: $(SAR_SO) gds
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: test signoff
+check: test rules signoff
 
 stimuli:
 	$(PYTHON) benches/gen_stimuli.py
@@ -51,5 +55,23 @@ stimuli:
 size:
 	$(PYTHON) sizing/size_switches.py
 
+gds: $(BUILD)/gds/array.gds
+
+$(BUILD)/gds/array.gds: layout/array.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py
+
+rules: gds
+	$(PYTHON) layout/rule_margins.py $(BUILD)/gds/array.gds
+
 clean:
 	rm -rf $(BUILD)
+
+# Crossings stay out of signoff/ because CI runs every configuration there; the corner names
+# are read from their own configuration.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' crossings/roamac.toml | paste -sd, -)
+J ?= $(shell nproc)
+
+.PHONY: crossings
+crossings:
+	signoff sim -j $(J) crossings/roamac.toml bitcell rowdrv colsw capdac comparator \
+	    --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings

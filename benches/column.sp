@@ -2,7 +2,7 @@ Roamac column: write the weights, calibrate, 17 conversions (counts 0..16)
 * The whole column on transistors with the SAR logic through d_cosim (Verilator).
 * Sequence (times from benches/gen_stimuli.py): every row written with the complement
 * of the weight pattern, then with the pattern, while rst_n is low; rst_n released at
-* 103.5 ns; calibration; conversion frame n (c0 at 400 + 50 n ns) gets the word of
+* 68.5 ns; calibration; conversion frame n (c0 at 365 + 50 n ns) gets the word of
 * count n; its code is registered at the next c0 with valid.
 * The deck writes the saved vectors to column.dat; benches/column_post.py makes the
 * figures (code_error_lsb, codes_returned, first_code_us, energy_pj,
@@ -23,8 +23,8 @@ Cvcm  vcm    0    5p
 * 200 MHz clock through 50 ohm, 50 ps edges; rising edges at k * 5 ns
 Vclk  clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 Rclk  clk_s clk 50
-* rst_n from the system, released at 103.5 ns
-Vrst  rst_n 0 pwl(0 0 103.5n 0 103.55n {vdd})
+* rst_n from the system, released at 68.5 ns
+Vrst  rst_n 0 pwl(0 0 68.5n 0 68.55n {vdd})
 
 .include benches/inc/writes.sp
 .include benches/inc/words.sp
@@ -47,18 +47,20 @@ aout  [o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12]
 aobs  [o13 o14 o15 o16 o17 o18 o19 o20 o21] [code0 code1 code2 code3 code4 valid over cal_done cal_fail] obsb
 .model obsb dac_bridge out_low=0 out_high=1 t_rise=30p t_fall=30p
 
+* inner nets of the extracted array are named xc<row>_q
 .save v(xcol.col) v(vcm) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid)
 + v(over) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + i(VDD) i(VREFs) i(VVCMs) v(vdd) v(vref_s) v(vcm_s)
-+ v(xcol.xarr.xc0.q) v(xcol.xarr.xc1.q) v(xcol.xarr.xc2.q) v(xcol.xarr.xc3.q)
-+ v(xcol.xarr.xc4.q) v(xcol.xarr.xc5.q) v(xcol.xarr.xc6.q) v(xcol.xarr.xc7.q)
-+ v(xcol.xarr.xc8.q) v(xcol.xarr.xc9.q) v(xcol.xarr.xc10.q) v(xcol.xarr.xc11.q)
-+ v(xcol.xarr.xc12.q) v(xcol.xarr.xc13.q) v(xcol.xarr.xc14.q) v(xcol.xarr.xc15.q)
++ v(xcol.xarr.xc0_q) v(xcol.xarr.xc1_q) v(xcol.xarr.xc2_q) v(xcol.xarr.xc3_q)
++ v(xcol.xarr.xc4_q) v(xcol.xarr.xc5_q) v(xcol.xarr.xc6_q) v(xcol.xarr.xc7_q)
++ v(xcol.xarr.xc8_q) v(xcol.xarr.xc9_q) v(xcol.xarr.xc10_q) v(xcol.xarr.xc11_q)
++ v(xcol.xarr.xc12_q) v(xcol.xarr.xc13_q) v(xcol.xarr.xc14_q) v(xcol.xarr.xc15_q)
 
-.tran 0.25n 1255n
+.tran 0.25n 1220n
 
 .control
 run
+rusage all
 * Power drawn from the three sources that feed the transistor parts
 let p_tot = -(v(vdd)*i(VDD) + v(vref_s)*i(VREFs) + v(vcm_s)*i(VVCMs))
 set wr_singlescale
@@ -66,9 +68,9 @@ set wr_vecnames
 option numdgt=12
 wrdata column.dat v(xcol.col) v(vcm) v(valid) v(over) v(cal_fail) v(vdd) p_tot
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(xcol.xarr.xc0.q) v(xcol.xarr.xc1.q) v(xcol.xarr.xc2.q) v(xcol.xarr.xc3.q)
-+ v(xcol.xarr.xc4.q) v(xcol.xarr.xc5.q) v(xcol.xarr.xc6.q) v(xcol.xarr.xc7.q)
-+ v(xcol.xarr.xc8.q) v(xcol.xarr.xc9.q) v(xcol.xarr.xc10.q) v(xcol.xarr.xc11.q)
-+ v(xcol.xarr.xc12.q) v(xcol.xarr.xc13.q) v(xcol.xarr.xc14.q) v(xcol.xarr.xc15.q)
++ v(xcol.xarr.xc0_q) v(xcol.xarr.xc1_q) v(xcol.xarr.xc2_q) v(xcol.xarr.xc3_q)
++ v(xcol.xarr.xc4_q) v(xcol.xarr.xc5_q) v(xcol.xarr.xc6_q) v(xcol.xarr.xc7_q)
++ v(xcol.xarr.xc8_q) v(xcol.xarr.xc9_q) v(xcol.xarr.xc10_q) v(xcol.xarr.xc11_q)
++ v(xcol.xarr.xc12_q) v(xcol.xarr.xc13_q) v(xcol.xarr.xc14_q) v(xcol.xarr.xc15_q)
 .endc
 .end

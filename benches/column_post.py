@@ -54,7 +54,7 @@ def figures(data):
     ts = T0 + N_FRAMES * T_FRAME + T_READ
     rows_ok = sum(
         1 for i in range(N_ROWS)
-        if (m.at(t, data[f"v(xcol.xarr.xc{i}.q)"], T_REL - 1e-9) > vdd / 2) == bool((WEIGHTS >> i) & 1))
+        if (m.at(t, data[f"v(xcol.xarr.xc{i}_q)"], T_REL - 1e-9) > vdd / 2) == bool((WEIGHTS >> i) & 1))
     out.append(m.fmt("code_error_lsb", float(m.worst_code_error(codes, counts))))
     out.append(m.fmt("codes_returned", float(sum(c is not None for c in codes))))
     out.append(m.fmt("first_code_us", (t_first - T_REL) * 1e6))
@@ -71,7 +71,7 @@ def figures(data):
 
 REQUIRED = (["v(xcol.col)", "v(vcm)", "v(valid)", "v(over)", "v(cal_fail)", "v(vdd)", "p_tot"]
             + [f"v(code{k})" for k in range(5)] + [f"v(trim{k})" for k in range(5)]
-            + [f"v(xcol.xarr.xc{i}.q)" for i in range(N_ROWS)])
+            + [f"v(xcol.xarr.xc{i}_q)" for i in range(N_ROWS)])
 
 
 def main(argv):

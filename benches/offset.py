@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """offset bench: the comparator's trim search in the calibration frame, then the
-residual offset by bisection of inn.
+4 mV bound tested at the searched code, or (nominal devices) the residual offset by
+bisection of inn.
 
 A command bench (signoff runs it once per corner and per mismatch sample). It builds
 one ngspice deck from $SIGNOFF_HEADER (models, seed, temperature, vdd, vref),
@@ -15,19 +16,19 @@ fired in c5, c6 and c7, and col floating on its full capacitance (array, DAC,
 colsw, comparator input). The search is the SAR's rule: trim bits MSB first, the
 trial bit kept when the majority of the three decisions is 1.
 
-The residual: the VCM source (which also feeds inn) steps by vtest at 27 ns, after
-colsw has opened, so the comparator sees col - inn = -vtest plus its offset; the
-offset is the vtest at which the majority flips, found by bisection.
+The test input: the VCM source (which also feeds inn) steps by vtest at 27 ns, after
+colsw has opened, so the comparator sees col - inn = -vtest plus its offset. The
+majority is 1 below the offset and 0 above it. A mismatch sample runs two frames
+after the search, at vtest = -4 mV and +4 mV: the offset lies within 4 mV, of either
+sign, when the first gives 1 and the second 0. Only the nominal run bisects.
+
+Usage: offset.py [--search-only]   (--search-only: the search and cal_fail alone)
 
 Figures
   within_4mv     1 if |offset| <= 4 mV at the searched code, else 0
-  offset_mv      residual offset at the searched code (one-sided: 0 < offset <= step)
+  offset_mv      residual offset at the searched code, by bisection   [nominal runs]
   trim_code      the code the search ended at
   cal_fail       1 if the search ended at 0 or 31 (the logic raises cal_fail), else 0
-  trim_step_mv   offset(code) - offset(code + 1) (code - 1 at 31)   [nominal runs]
-  trim_range_mv  half the span offset(0) - offset(31)                [nominal runs]
-In mismatch samples ($SIGNOFF_SEED set) the step and range are not measured (they
-cost four more bisections a sample); the nominal run at each corner measures them.
 """
 import os
 import pathlib
@@ -40,10 +41,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 T_STEP = 27e-9            # VCM step, in c3 after colsw opened at 25 ns
 T_SAMPLE = (39.9e-9, 44.9e-9, 49.9e-9)   # decisions of c5, c6, c7, just before the edges
 T_STOP = 50e-9
+BOUND = 4e-3              # the offset row's bound
 RESIDUAL_SPAN = 16e-3     # bisection span for the residual, +-
 RESIDUAL_STEPS = 8        # 32 mV / 2^8 = 0.125 mV
-RANGE_SPAN = 96e-3        # bisection span at codes 0 and 31, +-
-RANGE_STEPS = 9           # 192 mV / 2^9 = 0.375 mV
 
 
 def env(name):
@@ -53,10 +53,10 @@ def env(name):
     return v
 
 
-def deck_text(header, netlist, vdd, full):
+def deck_text(header, netlist, vdd, mode):
     vcm = 0.6 * vdd
     lines = [
-        "offset bench: trim search in the calibration frame, residual by bisection",
+        "offset bench: trim search in the calibration frame, then the offset at the searched code",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'column.sp'}",
@@ -69,7 +69,9 @@ def deck_text(header, netlist, vdd, full):
         f"VVCMs vcm_s 0 pwl(0 {vcm:.6g} {T_STEP:.4e} {vcm:.6g} {T_STEP + 0.2e-9:.4e} {{{vcm:.6g}+vtest}})",
         "Rvcm vcm_s vcm 200",
         "Cvcm vcm 0 5p",
-        "Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)",
+        # the clock starts at c4: while cmp_en is low the clock gate holds the comparator,
+        # and the trim code and offset were the same with it running from 0 (design notes)
+        "Vclk clk_s 0 pulse(0 {vdd} 30n 50p 50p 2.45n 5n)",
         "Rclk clk_s clk 50",
         # sources in place of the logic's bridges (30 ps edges), into the column's buffers
         "Vrst col_rst 0 pwl(0 {vdd} 10.1n {vdd} 10.13n 0 15.1n 0 15.13n {vdd} 25.1n {vdd} 25.13n 0)",
@@ -95,8 +97,7 @@ def deck_text(header, netlist, vdd, full):
     # Vectors made before the first analysis live in the const plot and outlive every
     # transient; those made after one would vanish with its plot at the next.
     c = ["let " + v + " = 0" for v in (
-        "code bit trial tb lo hi mid vh nd maj vos vos_n vos_0 vos_31 code_n c0 c31"
-        " step range offset_mv within calfail").split()]
+        "code bit trial tb lo hi mid vh nd maj vos below above offset_mv within calfail").split()]
 
     def frame():
         """Control lines: reset, run one frame, majority into maj."""
@@ -128,56 +129,64 @@ def deck_text(header, netlist, vdd, full):
     c += ["let code = 0", "let bit = 16", "repeat 5", "let trial = code + bit"]
     c += set_code("trial")
     c += frame()
-    c += ["if maj gt 0.5", "let code = trial", "end", "let bit = bit/2", "end"]
-    c += bisect("code", RESIDUAL_SPAN, RESIDUAL_STEPS, "vos")
-    if full:
-        c += ["let code_n = code + 1", "if code gt 30", "let code_n = code - 1", "end"]
-        c += bisect("code_n", RESIDUAL_SPAN * 2, RESIDUAL_STEPS + 1, "vos_n")
-        c += ["let c0 = 0"] + bisect("c0", RANGE_SPAN, RANGE_STEPS, "vos_0")
-        c += ["let c31 = 31"] + bisect("c31", RANGE_SPAN, RANGE_STEPS, "vos_31")
-        c += ["let step = abs(vos - vos_n) * 1e3",
-              "let range = (vos_0 - vos_31) / 2 * 1e3",
-              "echo \"trim_step_mv = $&step\"",
-              "echo \"trim_range_mv = $&range\"",
-              ]
-    c += ["let offset_mv = vos * 1e3",
-          "let within = abs(offset_mv) le 4",
+    c += ["if maj gt 0.5", "let code = trial", "end", "let bit = bit/2", "end",
           "let calfail = (code lt 0.5) + (code gt 30.5)",
           "echo \"cal_fail = $&calfail\"",
-          "echo \"within_4mv = $&within\"",
-          "echo \"offset_mv = $&offset_mv\"",
-          "echo \"trim_code = $&code\"",
-          ]
-    lines += c + ["quit 0", ".endc", ".end", ""]
+          "echo \"trim_code = $&code\""]
+
+    # the 4 mV bound, or the residual
+    if mode == "bound":
+        c += set_code("code")
+        c += [f"alterparam vtest = {-BOUND}"] + frame() + ["let below = maj"]
+        c += [f"alterparam vtest = {BOUND}"] + frame() + ["let above = maj"]
+        c += ["let within = (below gt 0.5) * (above lt 0.5)"]
+    elif mode == "bisect":
+        c += bisect("code", RESIDUAL_SPAN, RESIDUAL_STEPS, "vos")
+        c += ["let offset_mv = vos * 1e3",
+              "let within = abs(offset_mv) le 4",
+              "echo \"offset_mv = $&offset_mv\""]
+    if mode != "search":
+        c += ["echo \"within_4mv = $&within\""]
+    lines += c + ["rusage all", "quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def main():
+FIGURES = {"search": ("cal_fail", "trim_code"),
+           "bound": ("cal_fail", "trim_code", "within_4mv"),
+           "bisect": ("cal_fail", "trim_code", "offset_mv", "within_4mv")}
+
+
+def main(argv):
+    if argv[1:] not in ([], ["--search-only"]):
+        sys.exit("usage: offset.py [--search-only]")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = pathlib.Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    full = os.environ.get("SIGNOFF_SEED", "") == ""
+    if argv[1:]:
+        mode = "search"
+    elif os.environ.get("SIGNOFF_SEED", ""):
+        mode = "bound"
+    else:
+        mode = "bisect"
     deck = workdir / "offset.sp"
-    deck.write_text(deck_text(header, netlist, vdd, full))
+    deck.write_text(deck_text(header, netlist, vdd, mode))
     log = workdir / "offset.log"
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=fh,
                            stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text()
     errors = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
-    figs = [l for l in text.splitlines() if re.match(r"^(within_4mv|offset_mv|trim_code|cal_fail|trim_step_mv|trim_range_mv) = ", l)]
-    need = 6 if full else 4
-    if r.returncode != 0 or errors or len(figs) != need:
+    names = "|".join(FIGURES[mode])
+    figs = [l for l in text.splitlines() if re.match(rf"^({names}) = ", l)]
+    if r.returncode != 0 or errors or len(figs) != len(FIGURES[mode]):
         sys.stderr.write(f"offset: ngspice run failed (exit {r.returncode}); see {log}\n")
         for l in errors[:10]:
             sys.stderr.write("  " + l + "\n")
         sys.exit(1)
-    if not full:
-        print("note: trim step and range are measured in the nominal run of each corner, not in mismatch samples")
     for l in figs:
         print(l)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

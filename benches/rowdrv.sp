@@ -119,11 +119,11 @@ vwl15 wlb_s15 0 pwl(0 {vdd} 47n {vdd} 47.05n 0 49n 0 49.05n {vdd})
 XIWL15 wl15 wlb_s15 vdd 0 sg13g2_inv_1
 
 * defined start for every cell (the writes set them again)
-.ic v(xarr.xc0.q)=0 v(xarr.xc0.qb)={vdd} v(xarr.xc1.q)=0 v(xarr.xc1.qb)={vdd} v(xarr.xc2.q)=0 v(xarr.xc2.qb)={vdd} v(xarr.xc3.q)=0 v(xarr.xc3.qb)={vdd}
-.ic v(xarr.xc4.q)=0 v(xarr.xc4.qb)={vdd} v(xarr.xc5.q)=0 v(xarr.xc5.qb)={vdd} v(xarr.xc6.q)=0 v(xarr.xc6.qb)={vdd} v(xarr.xc7.q)=0 v(xarr.xc7.qb)={vdd}
-.ic v(xarr.xc8.q)=0 v(xarr.xc8.qb)={vdd} v(xarr.xc9.q)=0 v(xarr.xc9.qb)={vdd} v(xarr.xc10.q)=0 v(xarr.xc10.qb)={vdd} v(xarr.xc11.q)=0 v(xarr.xc11.qb)={vdd}
-.ic v(xarr.xc12.q)=0 v(xarr.xc12.qb)={vdd} v(xarr.xc13.q)=0 v(xarr.xc13.qb)={vdd} v(xarr.xc14.q)=0 v(xarr.xc14.qb)={vdd} v(xarr.xc15.q)=0 v(xarr.xc15.qb)={vdd}
-.save v(col) v(compute) v(x0) v(xb1) v(vrefs) v(vdd) v(xarr.xc0.q) v(xarr.xc1.q) v(xarr.xc2.q) v(xarr.xc3.q) v(xarr.xc4.q) v(xarr.xc5.q) v(xarr.xc6.q) v(xarr.xc7.q) v(xarr.xc8.q) v(xarr.xc9.q) v(xarr.xc10.q) v(xarr.xc11.q) v(xarr.xc12.q) v(xarr.xc13.q) v(xarr.xc14.q) v(xarr.xc15.q)
+.ic v(xarr.xc0_q)=0 v(xarr.xc0_qb)={vdd} v(xarr.xc1_q)=0 v(xarr.xc1_qb)={vdd} v(xarr.xc2_q)=0 v(xarr.xc2_qb)={vdd} v(xarr.xc3_q)=0 v(xarr.xc3_qb)={vdd}
+.ic v(xarr.xc4_q)=0 v(xarr.xc4_qb)={vdd} v(xarr.xc5_q)=0 v(xarr.xc5_qb)={vdd} v(xarr.xc6_q)=0 v(xarr.xc6_qb)={vdd} v(xarr.xc7_q)=0 v(xarr.xc7_qb)={vdd}
+.ic v(xarr.xc8_q)=0 v(xarr.xc8_qb)={vdd} v(xarr.xc9_q)=0 v(xarr.xc9_qb)={vdd} v(xarr.xc10_q)=0 v(xarr.xc10_qb)={vdd} v(xarr.xc11_q)=0 v(xarr.xc11_qb)={vdd}
+.ic v(xarr.xc12_q)=0 v(xarr.xc12_qb)={vdd} v(xarr.xc13_q)=0 v(xarr.xc13_qb)={vdd} v(xarr.xc14_q)=0 v(xarr.xc14_qb)={vdd} v(xarr.xc15_q)=0 v(xarr.xc15_qb)={vdd}
+.save v(col) v(compute) v(x0) v(xb1) v(vrefs) v(vdd) v(xarr.xc0_q) v(xarr.xc1_q) v(xarr.xc2_q) v(xarr.xc3_q) v(xarr.xc4_q) v(xarr.xc5_q) v(xarr.xc6_q) v(xarr.xc7_q) v(xarr.xc8_q) v(xarr.xc9_q) v(xarr.xc10_q) v(xarr.xc11_q) v(xarr.xc12_q) v(xarr.xc13_q) v(xarr.xc14_q) v(xarr.xc15_q)
 .tran 10p 80n
 
 .control
@@ -133,67 +133,67 @@ let vr = v(vrefs)[0]
 let lsb = 0.0174*vr
 * weights: q of cell i must be w_i at 57 ns
 let wrong = 0
-meas tran q_0 find v(xarr.xc0.q) at=57n
+meas tran q_0 find v(xarr.xc0_q) at=57n
 if q_0 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_1 find v(xarr.xc1.q) at=57n
+meas tran q_1 find v(xarr.xc1_q) at=57n
 if q_1 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_2 find v(xarr.xc2.q) at=57n
+meas tran q_2 find v(xarr.xc2_q) at=57n
 if q_2 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_3 find v(xarr.xc3.q) at=57n
+meas tran q_3 find v(xarr.xc3_q) at=57n
 if q_3 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_4 find v(xarr.xc4.q) at=57n
+meas tran q_4 find v(xarr.xc4_q) at=57n
 if q_4 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_5 find v(xarr.xc5.q) at=57n
+meas tran q_5 find v(xarr.xc5_q) at=57n
 if q_5 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_6 find v(xarr.xc6.q) at=57n
+meas tran q_6 find v(xarr.xc6_q) at=57n
 if q_6 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_7 find v(xarr.xc7.q) at=57n
+meas tran q_7 find v(xarr.xc7_q) at=57n
 if q_7 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_8 find v(xarr.xc8.q) at=57n
+meas tran q_8 find v(xarr.xc8_q) at=57n
 if q_8 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_9 find v(xarr.xc9.q) at=57n
+meas tran q_9 find v(xarr.xc9_q) at=57n
 if q_9 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_10 find v(xarr.xc10.q) at=57n
+meas tran q_10 find v(xarr.xc10_q) at=57n
 if q_10 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_11 find v(xarr.xc11.q) at=57n
+meas tran q_11 find v(xarr.xc11_q) at=57n
 if q_11 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_12 find v(xarr.xc12.q) at=57n
+meas tran q_12 find v(xarr.xc12_q) at=57n
 if q_12 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_13 find v(xarr.xc13.q) at=57n
+meas tran q_13 find v(xarr.xc13_q) at=57n
 if q_13 > 0.1*vd
   let wrong = wrong + 1
 end
-meas tran q_14 find v(xarr.xc14.q) at=57n
+meas tran q_14 find v(xarr.xc14_q) at=57n
 if q_14 < 0.9*vd
   let wrong = wrong + 1
 end
-meas tran q_15 find v(xarr.xc15.q) at=57n
+meas tran q_15 find v(xarr.xc15_q) at=57n
 if q_15 > 0.1*vd
   let wrong = wrong + 1
 end

@@ -3,7 +3,7 @@ Roamac column settling after the compute edge, count 0 -> 16
 * 30 ps edges (in place of the logic's bridges) into the column's own kit buffers.
 * The weights are written through wl/bl first (complement, then the pattern:
 * benches/inc/writes.sp); the word is the weight pattern itself (count 16), held
-* through the whole run. colsw opens at 100 ns, compute rises at 105 ns (a full
+* through the whole run. colsw opens at 70 ns, compute rises at 75 ns (a full
 * cycle later, as in the conversion frame), and col moves from VCM to VCM + 16.5 LSB.
 * The deck writes col and the compute edge to settle.dat; benches/settle_post.py makes
 * settling_ns: from the compute edge at the row-driver input (xcol.comp_i, the
@@ -26,8 +26,8 @@ Rclk  clk_s clk 50
 .include benches/inc/settle_word.sp
 
 * controls in place of the logic's bridges
-Vrst  col_rst 0 pwl(0 {vdd} 100.1n {vdd} 100.13n 0)
-Vcomp compute 0 pwl(0 0 105.1n 0 105.13n {vdd})
+Vrst  col_rst 0 pwl(0 {vdd} 70.1n {vdd} 70.13n 0)
+Vcomp compute 0 pwl(0 0 75.1n 0 75.13n {vdd})
 Ven   cmp_en  0 0
 Vd0 d0 0 0
 Vd1 d1 0 0
@@ -46,7 +46,7 @@ Xcol in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + vcm vref vdd 0 column
 
 .save v(xcol.col) v(xcol.comp_i) v(vdd)
-.tran 0.1n 130n
+.tran 0.1n 100n
 
 .control
 run

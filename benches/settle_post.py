@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
 
-T_BEFORE = 104.9e-9     # col just before compute rises (colsw opened at 100 ns)
+T_BEFORE = 74.9e-9      # col just before compute rises (colsw opened at 70 ns)
 T_FINAL = 20e-9         # after the edge: the final value
 STEP_LSB = 16.5         # count 16 plus the half-LSB cap
 

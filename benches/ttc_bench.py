@@ -9,6 +9,10 @@ architecture's "TTC tool" section): the VCM source and its impedance (200 ohm,
 TGs and row drivers (compute low), the DAC drivers (d = 0), loaded by the
 comparator in reset (clock high). Input: the VCM source; output: col.
 
+The array enters as its schematic (cells/array.sp, included here in place of the
+listed cell): the extraction's wiring capacitors would each be a port, about 900 of
+them. The row is held on the transistors, as the specification names.
+
 Device capacitance enters as one lumped port a block, from that block's own
 small-signal .ac at the same operating point: the comparator's input and colsw's
 col side (the array's and the DAC's device capacitances sit on bottom plates that
@@ -128,6 +132,7 @@ def main():
     net = workdir / "ttc_net.sp"
     net.write_text("\n".join(["column and sampling network in reset",
                               f".include {netlist}",
+                              f".include {ROOT / 'cells' / 'array.sp'}",
                               f".include {ROOT / 'cells' / 'column.sp'}"]
                              + column_reset(vdd) + [".end", ""]))
     try:

@@ -11,10 +11,16 @@
 * both driver states: budget 0.2 ns for the MSB (a trial settles to 1/8 LSB, ln(8*32) = 5.5 tau,
 * within 1 ns of the DAC half cycle); the smaller bits scale with their caps. The tool's table is
 * in the design notes.
+* col to bottom plate: the drawn array's col strip overhangs each unit's Metal5 bottom plate
+* by 0.184 fF a Cm (extraction of the array, 0.368 fF a row of 2 Cm), 7.8% of a unit. Each DAC
+* bit carries the same per unit until the DAC is drawn, or count 16 reads 17 or 18. Plain
+* capacitors, as in the extraction they stand for: cparasitic would move 10% with the cap
+* corner and the extraction does not, a 0.8% gain error at ss_cold and ff_hot.
 .subckt capdac col d0 d1 d2 d3 d4 compute vref vss
 * ---- bit 4: 32 Cm
 XN4 bp4 d4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1   $ pull-down of 32 Cm: TTC tau0 0.062 ns at ss_cold (budget 0.2; 0.6u gives about 2x)
 XP4 bp4 d4 vref vref sg13_lv_pmos w=4u l=0.13u ng=1   $ pull-up to VREF: TTC tau0 0.067 ns at ss_cold (PMOS/NMOS 10/3 for equal edges)
+Cov4 col bp4 5.888f   $ overhang of 32 Cm
 XC4_0 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_1 col bp4 cap_cmim w=1.2u l=1.2u
 XC4_2 col bp4 cap_cmim w=1.2u l=1.2u
@@ -50,6 +56,7 @@ XC4_31 col bp4 cap_cmim w=1.2u l=1.2u
 * ---- bit 3: 16 Cm
 XN3 bp3 d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ half of bit 4 for half the caps: TTC tau0 0.067 ns at ss_cold
 XP3 bp3 d3 vref vref sg13_lv_pmos w=2u l=0.13u ng=1   $ TTC tau0 0.066 ns at ss_cold
+Cov3 col bp3 2.944f   $ overhang of 16 Cm
 XC3_0 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_1 col bp3 cap_cmim w=1.2u l=1.2u
 XC3_2 col bp3 cap_cmim w=1.2u l=1.2u
@@ -69,6 +76,7 @@ XC3_15 col bp3 cap_cmim w=1.2u l=1.2u
 * ---- bit 2: 8 Cm
 XN2 bp2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.069 ns at ss_cold
 XP2 bp2 d2 vref vref sg13_lv_pmos w=1u l=0.13u ng=1   $ TTC tau0 0.065 ns at ss_cold
+Cov2 col bp2 1.472f   $ overhang of 8 Cm
 XC2_0 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_1 col bp2 cap_cmim w=1.2u l=1.2u
 XC2_2 col bp2 cap_cmim w=1.2u l=1.2u
@@ -80,6 +88,7 @@ XC2_7 col bp2 cap_cmim w=1.2u l=1.2u
 * ---- bit 1: 4 Cm
 XN1 bp1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.040 ns at ss_cold
 XP1 bp1 d1 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1   $ TTC tau0 0.064 ns at ss_cold
+Cov1 col bp1 0.736f   $ overhang of 4 Cm
 XC1_0 col bp1 cap_cmim w=1.2u l=1.2u
 XC1_1 col bp1 cap_cmim w=1.2u l=1.2u
 XC1_2 col bp1 cap_cmim w=1.2u l=1.2u
@@ -87,6 +96,7 @@ XC1_3 col bp1 cap_cmim w=1.2u l=1.2u
 * ---- bit 0: 2 Cm
 XN0 bp0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.020 ns at ss_cold
 XP0 bp0 d0 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.052 ns at ss_cold
+Cov0 col bp0 0.368f   $ overhang of 2 Cm
 XC0_0 col bp0 cap_cmim w=1.2u l=1.2u
 XC0_1 col bp0 cap_cmim w=1.2u l=1.2u
 * ---- half-LSB cap: 1 Cm, bottom plate follows compute
@@ -94,5 +104,6 @@ XNh1 hb compute vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ first inverter on 
 XPh1 hb compute vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNh2 bph hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum width: TTC tau0 0.026 ns at ss_cold
 XPh2 bph hb vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1   $ TTC tau0 0.013 ns at ss_cold
+Covh col bph 0.184f   $ overhang of 1 Cm
 XCh col bph cap_cmim w=1.2u l=1.2u
 .ends capdac

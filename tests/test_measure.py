@@ -143,7 +143,7 @@ def column_record(codes, power, vdd=1.2, lsb=0.0174, q_ok=True):
         stored = (WEIGHTS >> i) & 1
         if not q_ok and i == 3:
             stored = 1 - stored
-        cols[f"v(xcol.xarr.xc{i}.q)"] = np.full_like(t, vdd * stored)
+        cols[f"v(xcol.xarr.xc{i}_q)"] = np.full_like(t, vdd * stored)
     return cols
 
 
