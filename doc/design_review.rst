@@ -1,59 +1,156 @@
-Roamac: cases of the second review of the plan
-================================================
+Roamac design review
+====================
 
-Cases found by reading the plan and the specification, after the first design review. Each
-entry says what the case was, whether it held for the plan, and what the design now does.
-Figures are from schematic runs named in the design notes.
+The plan was reviewed three times: before any circuit (R1 to R10), after the column ran on its
+schematic (cases 1 to 4 and R11 to R13), and on the first landing's tools (R14 to R17). Each
+finding is a failing case worked by hand or found by running the tools; the plan and the design
+changed for every one. The table gives the case, its severity (high: a wrong code or a failed
+row; medium: a figure or a cost off its budget; low: a misleading message or document), the fix,
+and the test or run that covers it. A run named ``signoff sim BENCH CORNER`` is ``signoff sim
+-j 1 signoff/roamac.toml BENCH --corner CORNER --samples 0``; the design notes give the runs'
+figures in full. Figures are from the schematic for R1 to R10 and from the extracted array with
+schematic blocks from R11 on, unless a row says otherwise.
 
-1. A bitcell that cannot be overwritten passes the column bench
----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-Held for the plan. The plan's column and settle benches wrote one weight pattern once after the
-operating point. A symmetric 6T cell may sit balanced (q = qb) there, and from balance any weak
-write wins, so a cell whose access device cannot pull down a stored 1 at a skewed corner would
-pass every row and fail on silicon when a second pattern is loaded.
-
-Now: the column and settle benches write the complement of the pattern to all 16 rows first,
-then the pattern, so every cell overwrites an opposite stored value at every corner the bench
-runs; the row ``overwrite`` (column.weights_written, 16 rows) judges it. The bitcell bench writes
-1 over 0, 0 over 1 and 1 over 0 again through the kit-inverter drivers (row ``bitcell_write``).
-
-2. The flow does not time dac and cmp_en against the comparator's half cycle
-------------------------------------------------------------------------------
-
-Held for the plan. The comparator fires when clk falls, 2.5 ns after the edge that launches
-dac. With 0.15 ns of buffer, 0.1 ns of driver and 1.0 ns of settling, dac must leave the logic
-within 1.25 ns of the clock edge, clock tree included; an ordinary output delay is checked
-against the next rising edge and would pass a 2.2 ns path. A late cmp_en shortens the decision
-in the same way. The co-simulation has no logic delays and shows none of it.
-
-Now: the rule stands in the logic's description (rtl/roamac_sar.sv) and on the pending list for
-the flow, which is not built yet: clock-to-output of dac[4:0] at most 1.25 ns, clock tree
-included; cmp_en settled before clk falls; an unconstrained output fails the flow.
-
-3. A 5-bit trim with 1.5 mV steps cannot cover the offset range
------------------------------------------------------------------
-
-Held for the plan. Thirty-one steps of at most 1.5 mV reach +-23 mV, short of 5 sigma of the raw
-offset plus the systematic kickback part (+-25 to +-42 mV). A column with a few mV of mismatch
-in the direction of the systematic part would run out of trim and raise cal_fail.
-
-Now: the trim unit is larger. The comparator bench gives a 3.1 mV step and +-48 mV range at
-ss_cold, a 3.5 mV mid-code step and +-83 mV at ff_hot; a one-sided residual of one step stays
-within the offset row's 4 mV at ss_cold (rows ``trim_step`` and ``trim_range``). The offset
-bench prints cal_fail for every run, and the row ``trim_covers_ff_hot`` runs it with 10
-mismatch samples at ff_hot: none raised cal_fail (trim codes 14 to 16), though the residual
-there reached 5.9 mV (0.32 LSB), as the step grows to about 5 mV.
-
-4. Nothing says that the input word must hold through the whole search
-------------------------------------------------------------------------
-
-Held for the plan. The row drivers are the input AND compute, with no register, so the word
-drives the column until compute falls at the next c0. A word changed after c4 moves the column
-between SAR trials and gives a code right for neither word; a bench that holds each word for a
-whole frame shows nothing.
-
-Now: the port tables (README, cells/column.sp, rtl/roamac_sar.sv) say that in[15:0] must be
-stable from 1 ns before the rising edge that starts c4 until the rising edge that starts the
-next c0, and that valid (high in c0) tells the user when to present the next word: in c0 to c3.
-The column bench presents each word in c1 and holds it to the next frame's c1.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Calibration with colsw closed misses the comparator's kickback on the floating col and
+       colsw's injection: 0.8 to 2.5 LSB of one sign at tt and ff_hot.
+     - high
+     - Each trim trial runs in the conversion frame: colsw open from c3, col floating, the
+       comparator fired in c5 to c7, majority of three.
+     - offset bench (search in the frame, col on the whole column); column at every corner;
+       ``kick_offset_mv`` of the comparator bench (0.43 mV at ss_cold, 5.5 mV at ff_hot).
+   * - R2
+     - The TTC bandwidth taken as a second-order truncation reads 43% low with sixteen
+       identical branches; a floating comparator tail wrecks Q and b2.
+     - high
+     - Bandwidth from the transfer function carried to all orders; near-floating ports flagged;
+       device capacitance as one lumped port a block.
+     - tests/test_ttc.py (16 branches within 0.02% of .ac, 1 Gohm node, source follower); ttc
+       bench at tt: 0.54% against .ac (row bandwidth, schematic).
+   * - R3
+     - colsw sized to pull col across its full swing: a dead zone at ss_cold, 25 to 35 um
+       devices, injection and leakage over budget.
+     - high
+     - Bottom plates return first, colsw removes a residue only (tau 3 ns at ss_cold), VCM at
+       0.6 VDD.
+     - colsw bench at ss_cold and ff_hot (rows colsw_residue, colsw_injection, colsw_droop);
+       the planted fault colsw_gates_swapped fails colsw_residue.
+   * - R4
+     - The half-LSB cap without a polarity gives (count - 1/2) LSB, code = count - 1.
+     - high
+     - Its bottom plate follows compute (VSS in reset, VREF from compute on).
+     - column bench: row half_lsb (+0.50 LSB at tt on the extraction) and the 17 codes.
+   * - R5
+     - A PMOS-input StrongARM with an NMOS-style gate evaluates while the DAC switches.
+     - high
+     - NMOS input fixed; the NOR2 clock gate inside the comparator.
+     - comparator bench: rows clock_gate_disabled, clock_gate_high_half, clock_gate_enabled at
+       tt, ss_cold and ff_hot.
+   * - R6
+     - Trim sensitivity varies 4 to 8 times over corners: the range fails at ss_cold, the step
+       at ff_hot; code 17 flagged as an error.
+     - high
+     - Trim capacitors that keep their value; step and range at every corner; code 17 passes,
+       ``over`` from 18; cal_fail at 0 and 31.
+     - comparator bench (trim_step 3.1 mV, trim_range +-48 mV at ss_cold); bench trim with 10
+       samples at ff_hot (row trim_covers_ff_hot); the logic bench for 17, 18 and cal_fail is
+       pending.
+   * - R7
+     - The settling bench lacked the row drivers, the compute line and a write.
+     - medium
+     - The column netlist without the logic, weights written first, timed from the compute edge
+       at the row-driver input.
+     - ``signoff sim settle ss_cold`` on the extraction: 0.68 ns (row settling, limit 3 ns).
+   * - R8
+     - The column run's cost: 5 corners and 40 samples of a 5-minute run.
+     - medium
+     - Run-time target of 1.5 min a run; faults on short benches.
+     - Missed: 111 s at tt on one core after five attempts (design notes); on the pending list.
+   * - R9
+     - Half cycles at the slow corner leave the DAC and the decision without margin.
+     - high
+     - Budgets per half cycle; the flow's SDC times cmp at T/2 + 1.6 ns.
+     - comparator bench: decision_time 1.11 ns at ss_cold (budget 1.2 ns); capdac bench:
+       dac_settle; the flow is pending.
+   * - R10
+     - Sixteen columns calibrating in turn need 1.6 us.
+     - medium
+     - The search stays bit-parallel: one counter, each column its own bit.
+     - Pending: the logic bench with the column count above 1 is not built.
+   * - Case 1
+     - A bitcell that cannot be overwritten passes a bench that writes once from balance.
+     - high
+     - The column and settle benches write the complement first, then the pattern.
+     - row overwrite (16 rows) at every corner; row bitcell_write at the cold corners.
+   * - Case 2
+     - The flow does not time dac and cmp_en against the comparator's half cycle.
+     - high
+     - dac leaves within 1.25 ns of the clock edge, clock tree included; cmp_en settles before
+       clk falls; unconstrained outputs fail.
+     - Pending with the flow.
+   * - Case 3
+     - A 5-bit trim of 1.5 mV steps reaches +-23 mV, short of the offset range.
+     - high
+     - A larger trim unit: 3.1 mV step and +-48 mV at ss_cold; the residual at ff_hot
+       (up to 5.9 mV, 0.32 LSB) enters the code-error budget.
+     - rows trim_step, trim_range, trim_covers_ff_hot.
+   * - Case 4
+     - Nothing said that the input word must hold through the whole search.
+     - medium
+     - The port tables state the window (stable from 1 ns before c4 to the next c0).
+     - column bench presents each word in c1.
+   * - R11
+     - col's TopMetal1 strip overhangs every array unit's bottom plate, which a DAC unit lacks:
+       count 16 reads 17 or 18.
+     - high
+     - Measured on the extraction: 0.184 fF a Cm (7.8%). Every DAC bit carries the same per
+       unit; the gain match is a row.
+     - row gain_match (array_step bench): +8.1% before the fix, +0.24% to +0.27% after, at
+       tt, ss_cold and ff_hot; column on the extraction: codes right at every corner.
+   * - R12
+     - Dummy MIMs with top plates on vss do not fit beside the col strip; end rows lose a side's
+       fringe.
+     - medium
+     - Dummy rows with top plates on col and bottom plates on vss; cells/array.sp carries them.
+     - array LVS (match); row step_spread (0.016% at ss_cold, end rows included).
+   * - R13
+     - CI does not fit a two-core machine: 41 min and 302 core-min on 8 cores.
+     - medium
+     - Offset samples test the 4 mV bound in two frames; stimulus as sources; xtrtol 7 where
+       codes and first code did not move; block rows at their binding corners; the offset
+       bench's clock from c4.
+     - ``bash .ci/run`` in a fresh clone, timed (README); comparisons in the design notes.
+   * - R14
+     - The TTC tool shorts an inductor silently.
+     - medium
+     - The tool refuses an inductor, naming it.
+     - tests/test_ttc.py: LC ladder refused at the top level and in a subcircuit.
+   * - R15
+     - The complex-pole note fires on 1e-25 s eigenvalues of capacitor loops; messages name a
+       capacitor by its value.
+     - low
+     - A floor at 1e-9 of the largest time constant; messages name the element and its line.
+     - tests/test_ttc.py: capacitor loop, garbled capacitor line.
+   * - R16
+     - The second-order estimate read 70% low near a doublet while the README said doublets
+       cancel in it.
+     - low
+     - ttc/README.md says where it fails; the all-order bandwidth is the figure.
+     - tests/test_ttc.py: doublet case (all orders +0.00%, second order -69.9% against .ac).
+   * - R17
+     - Input PWL times of four digits collapse after 1 us; kit cells defined twice in the
+       column's deck.
+     - low
+     - PWL times in integer picoseconds with the 50 ps edges kept. The double definitions are
+       written by the sign-off command, not by the project (pending, with its reason).
+     - tests/test_stimuli.py (strictly increasing PWL, 50 ps edges, no kit cell defined by the
+       project); the column log has no PWL warning.

@@ -66,3 +66,11 @@ def test_late_edges_stay_apart():
 def test_pwl_refuses_changes_closer_than_an_edge():
     with pytest.raises(ValueError):
         g.pwl([(0, 0), (1000, 1), (1040, 0)])
+
+
+def test_no_kit_cell_defined_by_the_project():
+    # kit cells come from the kit's own netlists, through the sign-off configuration
+    files = [*ROOT.glob("cells/*.sp"), *ROOT.glob("benches/*.sp"), *ROOT.glob("benches/inc/*.sp")]
+    assert files
+    for path in files:
+        assert not re.search(r"^\.subckt\s+sg13g2_", path.read_text(), re.M | re.I), path

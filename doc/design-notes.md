@@ -1,10 +1,13 @@
 # Roamac design notes
 
 Each design failure met while building the column, with its cause and fix, and each recorded
-attempt at a missed limit or target. Figures name the run that made them; all are from the
-schematic (hand-written cells with estimated wire loads; nothing is drawn or extracted yet).
-A run named `signoff sim BENCH CORNER` is `signoff sim -j 1 signoff/roamac.toml BENCH --corner
-CORNER --samples 0` on the nominal devices.
+attempt at a missed limit or target. Figures name the run that made them and say where they
+come from. Sections up to "Calibration with colsw closed and in the frame" are from the
+schematic of the first landing (hand-written cells with estimated wire loads). From "The drawn
+array" on, the array is the extraction of its drawn layout (capacitance only) and the other
+blocks are schematics, unless a figure says otherwise. A run named `signoff sim BENCH CORNER`
+is `signoff sim -j 1 signoff/roamac.toml BENCH --corner CORNER --samples 0` on the nominal
+devices.
 
 ## Switch sizes by the TTC tool
 
@@ -137,6 +140,107 @@ search in the frame: at ss_cold, nominal devices, it ends at trim 14 with a resi
 bench at ss_cold, tt and ff_hot, which returns all 17 codes right. (Before the SR latch fix of
 failure 10 the two searches ended one code apart at ss_cold, 13 and 14.)
 
+## The drawn array
+
+layout/array.py draws the 16 rows of the bitcell and a dummy row at each end: 13.5 x 54.0 um,
+a 3 um row pitch set by the two MIM units and their Metal5 space. Every row holds its ten
+devices side by side, the PMOS in one n-well strip down the column, two ptaps and a 1.0 x 0.6 um
+ntap. The two cap_cmim units of a row sit side by side at the same place in every row, each
+with its own Via4, under the col strip (TopMetal1). The dummy rows are the same units with
+their bottom plates on vss and their top plates on col. `signoff run signoff/array.toml`
+(2026-12-25): DRC clean, LVS matched (196 devices, 53 ports), 229 fF of extracted wiring.
+
+Failures met while drawing, each fixed in the script:
+- Metal1 strips under Via1 were below the 0.09 um2 minimum area; the via pads were made taller.
+- Via pads wider than their strips and jumpers left Metal1 and Metal2 notches; strips and
+  jumpers now match the pad widths.
+- The wl track on Metal3 ended 0.005 um past its via, short of the end rule; it was extended.
+
+**Gain match (R11).** The extraction has one capacitor from col to each row's bottom plate
+beside its two MIMs: 0.368 fF a row (0.370 fF at row 0), 0.184 fF a Cm, 7.8% of a unit. It is
+the col strip over the bottom plate's margin outside the MIM. A narrower strip failed the
+TopMetal1 width rule and coupled slightly more (0.375 fF a row). With the DAC as drawn on its
+schematic, the array bench gave the mean row step 8.08% above the DAC's bit-0 step at tt,
+7.44% at ss_cold and 8.86% at ff_hot, and the column on the extraction returned only 16 codes
+at ff_hot (count 16 read as `over`) and a code error of 1 LSB at tt. Fix: every DAC bit carries
+0.184 fF a Cm from col to its bottom plate, as plain capacitors like the extraction's (the
+kit's cparasitic moves 10% with the cap corner, the extraction does not). Row gain_match
+(`signoff sim -j 3 signoff/roamac.toml array_step --corner tt,ss_cold,ff_hot`): +0.25% at tt,
++0.27% at ss_cold, +0.24% at ff_hot; step spread 0.004%, 0.016% and 0.005%. The column on the
+extraction then returned all 17 codes right at tt, ss_cold and ff_hot.
+
+**Benches on the extraction.** The extraction names a bitcell's inner nets xc<row>_q, so the
+column and rowdrv benches probe those names. The ttc bench stays on the array's schematic: with
+the extraction each of its ~900 wiring capacitors became a port, and ngspice grew to 23.6 GB and
+was killed after 9 minutes. The bandwidth row is a transistor row in the specification.
+
+**Two rules measured on the drawn array** (`make rules`, layout/rule_margins.py, 2026-12-25):
+the farthest N+ outside a well is 2.62 um from a substrate tie (LU.b 20 um, margin 17.4 um); the
+smallest space beside a wide line is 0.600 um on Metal5 (0.24 um, margin 0.36 um); no other
+layer has a wide line with a neighbour near it. Tried on a test GDS, the kit's KLayout deck
+passed two 1 um wide Metal2 lines 0.22 um apart over 10 um, where M2.e asks 0.24 um: its
+wide-metal checks are shielded by the lines' own edges. The own script, in CI, catches that
+case (its tests), and the pending list carries the deck's gap.
+
+## Cost of CI (R13)
+
+The first landing's CI took 41 min on 8 cores and 302 core-min. `rusage all` on the column run
+at tt (schematic, first-landing stimulus) gave 23,128 time points, 79,092 iterations and 195.7 s,
+of which 177 s loading the devices (PSP through OSDI, about 2 ms an iteration). On one offset
+frame: 1380 time points and 11.3 s, spread evenly at about 45 points a clock half cycle, the
+clock edges setting the step.
+
+**Stimulus.** Write drivers and input inverters of the bench became sources through 2 kohm (bl,
+blb) and 4 kohm (wl, inputs) with 50 ps edges, writes 2 ns a row, rst_n released at 68.5 ns and
+the run 35 ns shorter. The energy no longer counts the bench's input inverters on VDD: 2.82 pJ at
+tt against 2.92 pJ (schematic). PWL times are integer picoseconds, so the non-increasing PWL
+warnings are gone.
+
+**xtrtol on the column.** Runs on the final netlist (drawn array extracted, DAC with its overhang
+capacitors), one core each, 2026-12-25:
+
+| corner | trtol | codes | first code, us | energy, pJ | CPU, s |
+|---|---|---|---|---|---|
+| tt | 1 (XSPICE default) | 0..16 right | 0.34658 | 2.8592 | 167 |
+| tt | xtrtol 7 | 0..16 right | 0.34658 | 2.8618 | 111 |
+| ss_cold | 1 | 0..16 right | 0.34658 | 2.2596 | 167 |
+| ss_cold | xtrtol 7 | 0..16 right | 0.34658 | 2.2600 | 114 |
+| ff_hot | 1 | 0..16 right | 0.34658 | 3.4919 | 175 |
+| ff_hot | xtrtol 7 | 0..16 right | 0.34658 | 3.5276 | 122 |
+
+Codes and first code do not move; the energy moves 0.1% at tt and ss_cold and 1.0% at ff_hot.
+On the schematic the same comparison gave 3.411, 3.429, 3.433 and 3.449 pJ at ff_hot for trtol
+1, 2, 4 and 7, the same drift, so at ff_hot the energy is known to about 1% at any of them. On
+the extraction before the DAC fix, xtrtol 7 with reltol 3e-4 gave 3.474 pJ against 3.456 pJ at
+trtol 1, no closer. The energy row is held at tt, where it moves
+0.09%. We keep xtrtol = 7 and give the energy to 0.01 pJ at tt and to 0.1 pJ elsewhere.
+A run with `.tran 0.5n` in place of 0.25n at xtrtol 7 took the same time and moved the energy
+(2.787 against 2.822 pJ, schematic), so the bound stays.
+
+**Offset bench.** A mismatch sample runs the search and two frames at -4 mV and +4 mV (7 frames
+in place of 13); only the nominal run bisects. The ff_hot row (trim_covers_ff_hot) reads only
+cal_fail, so it runs the search alone (bench trim). Options tried on the nominal run (trim code
+and residual offset, bisection step 0.125 mV):
+
+| variant | ss_cold | ff_hot | time, 13 frames |
+|---|---|---|---|
+| gear, reltol 1e-4, as landed (schematic) | 14, 0.8125 mV | 14, 5.1875 mV | 134 s |
+| gear, reltol 1e-3 | 14, 0.8125 mV | timestep too small at vref | 83 s |
+| gear, reltol 3e-4 | 14, 1.0625 mV | 14, 5.4375 mV | 103 s |
+| gear, reltol 1e-4, tstep 0.25 ns | 14, 0.8125 mV | - | 133 s |
+| gear, reltol 1e-3, tstep 0.25 ns | 13, 2.8125 mV | - | 79 s |
+| trap, reltol 1e-3, tstep 0.25 ns | 14, 0.5625 mV | 14, 5.9375 mV | 70 s |
+| frame from c1, operating point for the hold | 14, 0.9375 mV | 14, 5.4375 mV | 112 s |
+| extracted array, as landed | 14, 0.9375 mV | 14, 5.4375 mV | 153 s |
+| extracted array, clock from c4 | 14, 0.9375 mV | 14, 5.4375 mV | 124 s |
+
+We keep gear at reltol 1e-4 and start the clock at c4: while cmp_en is low the comparator's
+clock gate holds it, and the figures did not move. A sample takes about 60 s.
+
+**Block rows** run at their binding corners, each with its reason in signoff/roamac.toml: the
+bitcell at the three cold corners, colsw at ss_cold and ff_hot, the DAC at ss_cold, the
+comparator at tt, ss_cold and ff_hot. The comparator bench is the long one (about 2 min a run).
+
 ## Targets and limits missed, with attempts
 
 **Column run time (R8, target 1.5 min on one core).** Not a locked row; recorded here.
@@ -149,3 +253,86 @@ failure 10 the two searches ended one code apart at ss_cold, 13 and 14.)
 4. `.tran 0.5n` (a looser bound on the time step): the same codes and figures (energy 2.865
    against 2.867 pJ), 2 min 40 s at tt beside other runs: the bound is not what sets the step
    count; the edges of the clock, the bridges and the comparator do. Kept at 0.25 ns.
+5. Stimulus as sources through resistances, writes 2 ns a row, xtrtol = 7, on the extracted
+   array: 111 s of CPU at tt, 114 s at ss_cold, 122 s at ff_hot (`signoff sim column`, one
+   core each, 2026-12-25; "Cost of CI"). Still over 1.5 min; the device evaluations bound it.
+
+## Crossings
+
+We ran each block's short bench once at the crossings of the operating range (specification,
+"Crossings"): ss, ff, sf and fs at 1.05 V and 1.32 V, at -20 C and 85 C, VREF 0.95 V at 1.05 V
+and 1.05 V at 1.32 V, with the passives wcs beside ss, bcs beside ff and typical beside sf and fs,
+as in the sign-off corners. Two more cases set the passives against the transistors: ss_pass_bcs
+(ss, bcs, 1.05 V, -20 C, VREF 0.95 V) and ff_pass_wcs (ff, wcs, 1.32 V, 85 C, VREF 1.05 V). The
+run was `make crossings J=1`, that is `signoff sim -j 1 crossings/roamac.toml bitcell rowdrv
+colsw capdac comparator --corner <the 18 crossings> --samples 0 --out build/crossings`, on
+2026-12-25, on the schematic cells with nominal devices. It took 58 min on one core. One bench
+at ss_1v05_m20 takes 123 s (comparator), 36 s (rowdrv), 34 s (bitcell), 3.8 s (capdac) and
+1.7 s (colsw). The run of each bench at each crossing is in build/crossings/spec/BENCH/CROSSING.
+ss_1v05_m20 and ff_1v32_85 are ss_cold and ff_hot under other names and repeat their figures.
+
+The rows were judged at every crossing, decision_time and trim_step too, although the sign-off
+configuration holds those two at ss_cold only. Every row held at every crossing except
+trim_step, which the comparator misses at 12 of the 18. No block stopped working.
+
+| Crossing | Block | Figure | Value, mV (mid-code step) | Limit | Held | Run |
+|---|---|---|---|---|---|---|
+| sf_1v05_85 | comparator | trim_step | 4.03 (3.77) | at most 4 mV | no | comparator/sf_1v05_85 |
+| fs_1v05_85 | comparator | trim_step | 4.22 (3.42) | at most 4 mV | no | comparator/fs_1v05_85 |
+| ff_1v05_85 | comparator | trim_step | 4.25 (3.22) | at most 4 mV | no | comparator/ff_1v05_85 |
+| ss_1v32_m20 | comparator | trim_step | 4.50 (4.06) | at most 4 mV | no | comparator/ss_1v32_m20 |
+| sf_1v32_m20 | comparator | trim_step | 4.53 (3.87) | at most 4 mV | no | comparator/sf_1v32_m20 |
+| ff_1v32_m20 | comparator | trim_step | 4.60 (3.09) | at most 4 mV | no | comparator/ff_1v32_m20 |
+| fs_1v32_m20 | comparator | trim_step | 4.62 (3.36) | at most 4 mV | no | comparator/fs_1v32_m20 |
+| ss_1v32_85 | comparator | trim_step | 5.25 (4.61) | at most 4 mV | no | comparator/ss_1v32_85 |
+| sf_1v32_85 | comparator | trim_step | 5.28 (4.40) | at most 4 mV | no | comparator/sf_1v32_85 |
+| fs_1v32_85 | comparator | trim_step | 5.38 (3.81) | at most 4 mV | no | comparator/fs_1v32_85 |
+| ff_1v32_85 | comparator | trim_step | 5.38 (3.54) | at most 4 mV | no | comparator/ff_1v32_85 |
+| ff_pass_wcs | comparator | trim_step | 5.50 (3.40) | at most 4 mV | no | comparator/ff_pass_wcs |
+
+Every other row, at all 18 crossings (worst value and where):
+
+| Block | Row, limit | Over the 18 crossings | Held |
+|---|---|---|---|
+| bitcell | bitcell_write, at least 1 | 1 at every crossing | yes |
+| bitcell | bitcell_branch, at most 0.15 ns | 0.028-0.120 ns (ss_1v05_m20) | yes |
+| rowdrv | no row | weights_wrong 0 at every crossing, settle_ns 0.27-0.64 (ss_1v05_m20), step_lsb 15.74-15.86 | not judged |
+| colsw | colsw_injection, at most 0.1 LSB | 0.0002-0.050 LSB (fs_1v05_m20) | yes |
+| colsw | colsw_residue, at most 0.05 LSB | 0-0.0086 LSB (ss_1v05_m20) | yes |
+| colsw | colsw_droop, at most 0.125 LSB | 0-0.0025 LSB (ff_1v05_85) | yes |
+| capdac | dac_settle, at most 1 ns | 0.17-0.42 ns (ss_1v05_85) | yes |
+| comparator | clock_gate_disabled and clock_gate_high_half, at most 0 | 0 and 0 at every crossing | yes |
+| comparator | clock_gate_enabled, exactly 5 | 5 at every crossing | yes |
+| comparator | decision_follows, at least 1 | 1 at every crossing | yes |
+| comparator | decision_time, at most 1.2 ns | 0.36-1.11 ns (ss_1v05_m20) | yes |
+| comparator | trim_range, at least 40 mV | 46.9 (ss_pass_bcs)-85.2 mV | yes |
+| comparator | trim_step, at most 4 mV | 3.07-3.94 mV at ss_pass_bcs, ss_1v05_m20, sf_1v05_m20, fs_1v05_m20, ff_1v05_m20 and ss_1v05_85 | yes, at these 6 |
+
+**Trim step over 4 mV at 1.32 V and at 85 C.** A real failure of the figure, not of the bench:
+the comparator keeps working (trim monotonic, range at least 46.9 mV, decisions follow), but
+its trim step misses the row's 4 mV. The trim is a fixed capacitance imbalance on the
+integrating nodes, and the StrongARM refers it to its input in proportion to the input pair's
+Id/gm in integration. Id/gm rises with VCM (0.6 VDD) and with temperature (Vth of the pair
+falls from 0.41 to 0.36 V at ss from -20 C to 85 C), while the LSB follows only VREF. A .op of
+the input pair with its tail device at the start of integration (gates at VCM, drains at VDD,
+tail on) gives Id/gm of 98 mV at ss_1v05_m20, 129 mV at ss_1v05_85, 121 mV at ff_1v05_m20,
+149 mV at ss_1v32_m20, 180 mV at ss_1v32_85, 186 mV at sf_1v32_85, 197 mV at fs_1v32_85 and
+201 mV at ff_1v32_85, and the step over Id/gm is 0.027-0.032 at all eight. The step is 0.19 LSB
+at ss_cold and up to 0.30 LSB (5.5 mV of 18.3 mV) at 1.32 V. The row's figure is the larger of
+the mean step over the range and the mid-code step; the mean step sets it at 11 of the 12, but
+the mid-code step alone, which is what the search leaves near the codes it finds, is also over
+4 mV at ss_1v32_m20, sf_1v32_85 and ss_1v32_85.
+
+No 5-bit bank meets trim_step and trim_range at every crossing, whatever its unit. The range is
+15.3 steps, and the step spreads by a factor 1.8 over the crossings (3.07 mV at ss_pass_bcs to
+5.50 mV at ff_pass_wcs, set by the input pair), so a step of 4 mV at ff_pass_wcs leaves about
+34 mV of range at ss_pass_bcs, under 40 mV. Two ways out, neither made:
+- A sixth trim bit, with the step cut to about 0.65 of today's by making each unit's lower MIM
+  about twice its upper one (the upper is already at the smallest MIM area): about 3.6 mV at
+  ff_pass_wcs and 61 mV of range at ss_pass_bcs. The SAR's trim register and search grow by one
+  bit, and the added load on the integrating nodes means the decision time (1.11 ns of 1.2 ns
+  at ss_cold) and the calibration time must be run again.
+- The bank as it is, listed in signoff/pending as a crossing with its reason. It meets the
+  specification's offset row where that row is named (1.05 V, slow, -20 C, step 3.1 mV), and
+  elsewhere the residual of one step, at most 0.30 LSB, stays inside the 1 LSB code error that
+  the column bench holds at ff_hot.
