@@ -1,5 +1,5 @@
 * rowdrv bench: row drivers into the 16-cell array, compute edge to column settling
-* rowdrv (kit cells on VREF) drives the array (16 bitcells with their wire estimates); col is
+* rowdrv (kit cells on VREF) drives the array (its extraction once drawn); col is
 * reset by colsw to VCM and loaded by the rest of the column (MIM 187 fF for the DAC and
 * comparator, so Ctot is about 270 fF with the array's 16 Cu and wire). VREF through
 * 20 ohm + 20 pF, VCM 0.6 VDD through 200 ohm + 5 pF, compute and the inputs from bench

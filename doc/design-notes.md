@@ -263,17 +263,24 @@ We ran each block's short bench once at the crossings of the operating range (sp
 "Crossings"): ss, ff, sf and fs at 1.05 V and 1.32 V, at -20 C and 85 C, VREF 0.95 V at 1.05 V
 and 1.05 V at 1.32 V, with the passives wcs beside ss, bcs beside ff and typical beside sf and fs,
 as in the sign-off corners. Two more cases set the passives against the transistors: ss_pass_bcs
-(ss, bcs, 1.05 V, -20 C, VREF 0.95 V) and ff_pass_wcs (ff, wcs, 1.32 V, 85 C, VREF 1.05 V). The
-run was `make crossings J=1`, that is `signoff sim -j 1 crossings/roamac.toml bitcell rowdrv
-colsw capdac comparator --corner <the 18 crossings> --samples 0 --out build/crossings`, on
-2026-12-25, on the schematic cells with nominal devices. It took 58 min on one core. One bench
-at ss_1v05_m20 takes 123 s (comparator), 36 s (rowdrv), 34 s (bitcell), 3.8 s (capdac) and
-1.7 s (colsw). The run of each bench at each crossing is in build/crossings/spec/BENCH/CROSSING.
+(ss, bcs, 1.05 V, -20 C, VREF 0.95 V) and ff_pass_wcs (ff, wcs, 1.32 V, 85 C, VREF 1.05 V).
 ss_1v05_m20 and ff_1v32_85 are ss_cold and ff_hot under other names and repeat their figures.
 
-The rows were judged at every crossing, decision_time and trim_step too, although the sign-off
-configuration holds those two at ss_cold only. Every row held at every crossing except
-trim_step, which the comparator misses at 12 of the 18. No block stopped working.
+The run was `make crossings J=1`, that is `signoff sim -j 1 crossings/roamac.toml bitcell rowdrv
+colsw capdac comparator --corner <the 18 crossings> --samples 0 --out build/crossings`, on
+2026-12-25, on the schematic cells with nominal devices. It took 58 min on one core. Before it
+ended, the DAC gained the array's overhang capacitors and the array was drawn, so capdac and
+rowdrv were run again at all 18 crossings on the new cells (`signoff sim -j 1
+crossings/roamac.toml capdac rowdrv --corner <the 18 crossings> --samples 0 --out
+build/w/crossings/head`, 11 min), rowdrv on the extracted array. The tables give that second
+run for capdac and rowdrv. The cells and benches of bitcell, colsw and comparator did not change
+between the runs. Each run's deck and log are in spec/BENCH/CROSSING of its out folder (the Run
+column). One bench at ss_1v05_m20 takes 123 s (comparator), 39 s (rowdrv, extracted array),
+34 s (bitcell), 3.6 s (capdac) and 1.7 s (colsw) on one core.
+
+The rows were judged at every crossing, including those that the sign-off configuration holds
+at fewer corners. Every row held at every crossing except trim_step, which the comparator
+misses at 12 of the 18. No block stopped working.
 
 | Crossing | Block | Figure | Value, mV (mid-code step) | Limit | Held | Run |
 |---|---|---|---|---|---|---|
@@ -290,23 +297,28 @@ trim_step, which the comparator misses at 12 of the 18. No block stopped working
 | ff_1v32_85 | comparator | trim_step | 5.38 (3.54) | at most 4 mV | no | comparator/ff_1v32_85 |
 | ff_pass_wcs | comparator | trim_step | 5.50 (3.40) | at most 4 mV | no | comparator/ff_pass_wcs |
 
-Every other row, at all 18 crossings (worst value and where):
+Every other row, over all 18 crossings (range of values, worst where):
 
 | Block | Row, limit | Over the 18 crossings | Held |
 |---|---|---|---|
 | bitcell | bitcell_write, at least 1 | 1 at every crossing | yes |
 | bitcell | bitcell_branch, at most 0.15 ns | 0.028-0.120 ns (ss_1v05_m20) | yes |
-| rowdrv | no row | weights_wrong 0 at every crossing, settle_ns 0.27-0.64 (ss_1v05_m20), step_lsb 15.74-15.86 | not judged |
+| rowdrv | no row | weights_wrong 0 at every crossing, settle_ns 0.32-0.73 (ss_1v05_m20), step_lsb 16.15-16.37 | not judged |
 | colsw | colsw_injection, at most 0.1 LSB | 0.0002-0.050 LSB (fs_1v05_m20) | yes |
 | colsw | colsw_residue, at most 0.05 LSB | 0-0.0086 LSB (ss_1v05_m20) | yes |
 | colsw | colsw_droop, at most 0.125 LSB | 0-0.0025 LSB (ff_1v05_85) | yes |
-| capdac | dac_settle, at most 1 ns | 0.17-0.42 ns (ss_1v05_85) | yes |
+| capdac | dac_settle, at most 1 ns | 0.18-0.43 ns (ss_1v05_85) | yes |
 | comparator | clock_gate_disabled and clock_gate_high_half, at most 0 | 0 and 0 at every crossing | yes |
 | comparator | clock_gate_enabled, exactly 5 | 5 at every crossing | yes |
 | comparator | decision_follows, at least 1 | 1 at every crossing | yes |
 | comparator | decision_time, at most 1.2 ns | 0.36-1.11 ns (ss_1v05_m20) | yes |
 | comparator | trim_range, at least 40 mV | 46.9 (ss_pass_bcs)-85.2 mV | yes |
 | comparator | trim_step, at most 4 mV | 3.07-3.94 mV at ss_pass_bcs, ss_1v05_m20, sf_1v05_m20, fs_1v05_m20, ff_1v05_m20 and ss_1v05_85 | yes, at these 6 |
+
+Where the worst case is not a sign-off corner of the row, the margin is large: colsw injection
+is worst at fs_1v05_m20 (fs_cold, 0.050 LSB against 0.040 at ss_cold), droop at ff_1v05_85
+(0.0025 LSB, where the fixed +-0.3 V swing comes closest to the rails), and trim range at
+ss_pass_bcs (46.9 against 48.5 mV at ss_cold).
 
 **Trim step over 4 mV at 1.32 V and at 85 C.** A real failure of the figure, not of the bench:
 the comparator keeps working (trim monotonic, range at least 46.9 mV, decisions follow), but
@@ -319,7 +331,7 @@ tail on) gives Id/gm of 98 mV at ss_1v05_m20, 129 mV at ss_1v05_85, 121 mV at ff
 149 mV at ss_1v32_m20, 180 mV at ss_1v32_85, 186 mV at sf_1v32_85, 197 mV at fs_1v32_85 and
 201 mV at ff_1v32_85, and the step over Id/gm is 0.027-0.032 at all eight. The step is 0.19 LSB
 at ss_cold and up to 0.30 LSB (5.5 mV of 18.3 mV) at 1.32 V. The row's figure is the larger of
-the mean step over the range and the mid-code step; the mean step sets it at 11 of the 12, but
+the mean step over the range and the mid-code step. The mean step sets it at 11 of the 12, but
 the mid-code step alone, which is what the search leaves near the codes it finds, is also over
 4 mV at ss_1v32_m20, sf_1v32_85 and ss_1v32_85.
 
