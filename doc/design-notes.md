@@ -241,6 +241,12 @@ clock gate holds it, and the figures did not move. A sample takes about 60 s.
 bitcell at the three cold corners, colsw at ss_cold and ff_hot, the DAC at ss_cold, the
 comparator at tt, ss_cold and ff_hot. The comparator bench is the long one (about 2 min a run).
 
+**Result.** `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, 2026-12-25, under
+`/usr/bin/time -v`: 19 min 42 s wall, 150 core-minutes (user 8,954 s, system 30 s), against 41 min
+and 302 core-minutes at the first landing. ngspice's own accounting in that run: the column's 45
+runs 89 core-minutes (longest 131 s), the offset bench's 40 samples 42 (63 s a sample), the trim
+search's 10 samples at ff_hot 7. The array's DRC, LVS and extraction took under 10 s.
+
 ## Targets and limits missed, with attempts
 
 **Column run time (R8, target 1.5 min on one core).** Not a locked row; recorded here.
