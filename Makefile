@@ -9,6 +9,9 @@
 #   make stimuli    rewrite the generated bench stimuli (benches/inc/)
 #   make size       the TTC tool's tables for the switches (doc/design-notes.md keeps them)
 #   make crossings  each block's short bench at every crossing (outside CI; J=N cores, default all)
+#   make missed-detection   the correlator's missed-detection and false-alarm rates from the
+#                   model bench's figures at corner C (default tt; run that bench first)
+#   make datasheet  the datasheet's plots and results table, from the last `make check`
 
 PYTHON   ?= python3
 BUILD    := build
@@ -19,7 +22,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= column
 C ?= tt
 
-.PHONY: all column check test signoff bench stimuli size deps clean gds rules
+.PHONY: all column check test signoff bench stimuli size deps clean gds rules \
+        missed-detection datasheet
 
 all: $(SAR_SO)
 
@@ -65,6 +69,14 @@ rules: gds
 
 clean:
 	rm -rf $(BUILD)
+
+MODEL_FIGURES := $(BUILD)/signoff/roamac/spec/model/$(C)/command.log
+
+missed-detection:
+	$(PYTHON) model/missed_detection.py $(MODEL_FIGURES) --out $(BUILD)/missed-detection/$(C)
+
+datasheet:
+	$(PYTHON) doc/figures.py --run $(BUILD)/signoff/roamac --missed $(BUILD)/missed-detection/$(C)
 
 # Crossings stay out of signoff/ because CI runs every configuration there; the corner names
 # are read from their own configuration.
