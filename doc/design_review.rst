@@ -1,8 +1,9 @@
 Roamac design review
 ====================
 
-The plan was reviewed three times: before any circuit (R1 to R10), after the column ran on its
-schematic (cases 1 to 4 and R11 to R13), and on the first landing's tools (R14 to R17). Each
+The plan was reviewed four times: before any circuit (R1 to R10), after the column ran on its
+schematic (cases 1 to 4 and R11 to R13), on the first landing's tools (R14 to R17), and on the
+plan of the model, the logic's bench and the flow before they were built (R18 to R22). Each
 finding is a failing case worked by hand or found by running the tools; the plan and the design
 changed for every one. The table gives the case, its severity (high: a wrong code or a failed
 row; medium: a figure or a cost off its budget; low: a misleading message or document), the fix,
@@ -155,3 +156,40 @@ schematic blocks from R11 on, unless a row says otherwise.
        written by the sign-off command, not by the project (pending, with its reason).
      - tests/test_stimuli.py (strictly increasing PWL, 50 ps edges, no kit cell defined by the
        project); the column log has no PWL warning.
+   * - R18
+     - The model bench's own transistor run left the comparator off col: Ctot would fall from
+       about 270 to 240 fF and count 16 would disagree by 1.7 to 2.5 LSB.
+     - high
+     - The model bench runs the whole column without the logic (the settle bench's netlist,
+       comparator on col, cmp_en low, clock running), and Ctot comes from that column.
+     - ``signoff sim model tt``: column_error_lsb 0.0172 LSB, Ctot 285 fF (ss_cold: 0.0167 LSB);
+       row model_agreement.
+   * - R19
+     - Comparator noise from .noise had no bias point: a resolved latch or the metastable point.
+     - medium
+     - Bias point stated: tail on, latch and precharge off, the pair's drains at the latch's
+       turn-on voltage read from a transient at the same corner; referred through the pair's gm
+       over 1/(2 T_int), printed as an estimate beside the bound 4kT/(gm T_int).
+     - model bench (noise_uv 235.7 against the bound 255.9 uV at tt); tests/test_model.py
+       integrates a known white spectrum.
+   * - R20
+     - A Monte Carlo of 10^6 words cannot show the column's share of missed detections.
+     - medium
+     - Closed form through the five decisions, summed over the binomial weights of the counts;
+       the Monte Carlo checks it with raised noise where both parts pass 100 events.
+     - tests/test_detection.py (errors off against the binomial tail; Monte Carlo against the
+       closed form); ``make missed-detection`` (nine points within 2.7 sigma).
+   * - R21
+     - A DAC unit slip or a smaller input pair moves what the model measures, so the model's
+       agreement would not move.
+     - high
+     - The model-moving fault is the half-LSB cap built as 2 Cm, which the equation fixes.
+     - [[fault]] tests/faults/capdac_half_lsb_two_units.patch on the model bench: 0.481 LSB at tt,
+       row model_agreement fails.
+   * - R22
+     - A logic bench on the static equation passes cmp_en decoded from the present phase.
+     - high
+     - The bench's comparator is its latch (changes only at falling clk with cmp_en high, unknown
+       before the first firing) and every control is asserted in every phase.
+     - bench logic; [[fault]] tests/faults/sar_cmp_en_present_phase.patch fails logic_bench
+       (25,634 failed checks; against a static comparator only the 986 cmp_en assertions fail).

@@ -3,20 +3,19 @@
 
 package roamac_column;
 
-    // CHARGE BUDGET (architecture, "Units and charge budget")
-    parameter real CM    = 2.35e-15;       // one cap_cmim, 1.2 x 1.2 um
-    parameter real CU    = 2.0 * CM;       // one bitcell, one LSB
+    // MODEL BENCH AT tt (model, extracted array with schematic blocks)
+    parameter real CU    = 5.083e-15;      // one bitcell, one LSB, wiring included
+    parameter real CM    = CU / 2.0;       // DAC and half-LSB units carry the same overhang
     parameter real CHALF = CM;             // half-LSB cap
-    parameter real CTOT  = 270e-15;        // col with the comparator's input, switch and wire
+    parameter real CTOT  = 285.06e-15;     // col with the comparator's input, switch and wire
 
     // CORNER tt
     parameter real VREF = 1.0;
     parameter real VCM  = 0.72;            // 0.6 VDD at 1.2 V
     parameter real LSB  = CU * VREF / CTOT;
 
-    // BLOCK FIGURES AT tt
-    parameter real INJECTION = -0.26e-3;   // colsw bench: opening step on col
-    parameter real TRIM_STEP = 4.39e-3;    // comparator bench: mean step over codes 0..31
+    parameter real INJECTION = -0.372e-3;  // opening step of colsw on col
+    parameter real TRIM_STEP = 4.335e-3;   // comparator trim step, larger of mid-code and mean
     parameter real TRIM_MID  = 15.5;       // side A by code, side B by its complement
 
     // DAC bit k: 2, 4, 8, 16, 32 Cm

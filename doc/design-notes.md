@@ -247,6 +247,110 @@ and 302 core-minutes at the first landing. ngspice's own accounting in that run:
 runs 89 core-minutes (longest 131 s), the offset bench's 40 samples 42 (63 s a sample), the trim
 search's 10 samples at ff_hot 7. The array's DRC, LVS and extraction took under 10 s.
 
+## The model and its bench (R18, R19, R21)
+
+The model is model/column.py: col(count) = VCM + (count + 1/2) Cu VREF / Ctot + injection, with
+kT/C of col, the residual offset after the search (uniform between zero and one trim step), the
+kit's cap_cmim matching (1 %/sqrt(area in um^2), from the kit's capacitor mismatch library,
+subcircuit cap_cmim) and the comparator's noise. The model bench (benches/model.py) takes every
+parameter from its own block runs at the corner it is given, then runs the column without the
+logic (the settle bench's netlist, comparator on col) through 17 frames of c0 to c4 and reads
+col at the end of each. Figures below are from `signoff sim model tt` and `signoff sim model
+ss_cold`, extracted array with schematic blocks.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| column_error_lsb (row: at most 0.25) | 0.0172 | 0.0167 |
+| Cu, fF | 5.083 | 5.514 |
+| Ctot, fF (charge up; down) | 285.06 (283.65) | 305.70 (302.38) |
+| LSB, mV | 17.83 | 17.14 |
+| injection, mV | -0.372 | -0.635 |
+| trim step, mV | 4.335 | 3.125 |
+| raw offset sigma, mV (whole comparator; pair alone; kit formula) | 4.32 (3.36; 3.62) | 4.24 (3.37; 3.59) |
+| kT/C, uV rms | 120.6 | 106.9 |
+| comparator noise, uV rms, estimate (bound 4kT/(gm T_int)) | 235.7 (255.9) | 175.0 (189.7) |
+| T_int, ps; latch turn-on, mV; gm, uS | 127.7; 712.8; 1982 | 297.7; 562.4; 1305 |
+| CPU, one core | 108 s | 141 s |
+
+What we learned while building it:
+
+- The remaining error is the coupling of the x and xb lines themselves to col, about 5.6 aF a
+  line. One line of every row rises in each compute whatever the count, so the transistors sit
+  0.017 LSB above the model at count 0. The Cu run steps both lines and reads 0.2 % high, which
+  tilts the error to +0.014 LSB at count 16.
+- Ctot depends a little on the direction of the swing (285.06 fF up, 283.65 fF down at tt). The
+  model takes the upward swing, which is the one compute makes.
+- The input pair alone understates the raw offset: 3.36 mV against 4.32 mV for 40 whole
+  comparators at tt. The latch and the trim bank add the rest, so the model takes the whole
+  comparator.
+- The regeneration read that gives each comparator's raw offset depends on the time step. A
+  50 ps step read the spread 13 % high and 10 ps read it 3 % above 5 ps and 2 ps (ten draws), so
+  10 ps is kept.
+- The trim step read with one firing per trial is 2 % below two firings at tt. One firing took
+  the bench from 139 s to 108 s.
+- The trim step at tt is 4.3 mV, well above the 1.5 mV that the architecture's comparator row
+  asks for at every corner. The own trim_step row holds 4 mV at ss_cold (3.1 mV there), where
+  the offset row is. At tt the residual is therefore up to 0.24 LSB, which the missed-detection
+  figures below carry.
+- The planted slip of the half-LSB cap built as 2 Cm (tests/faults/capdac_half_lsb_two_units.patch)
+  gives 0.481 LSB at tt, so the model_agreement row fails. A slip in what the model measures
+  (a DAC unit, the input pair) would have moved both sides.
+
+## Missed detection (R20)
+
+A preamble word has 16 chips and one column scores it, so its count is 16 minus the chip
+errors, and a word is detected when the code reaches the threshold. Random data gives a count of
+Binomial(16, 1/2), which sets the false alarms. model/detection.py follows one conversion through
+the five decisions in closed form. kT/C and the array's unit mismatch are common to the five
+decisions, while comparator noise and the trial word's DAC mismatch are drawn anew in each
+(their correlation between decisions is neglected). The residual offset is uniform over one
+trim step. The common part and the residual are integrated by quadrature. `make
+missed-detection` writes the rates with the column's errors on and off, and checks the closed
+form with a Monte Carlo of 10^6 words at seeded points where the channel's misses reach 150
+events, with the column's error sources raised until it causes 150 or more.
+
+Figures from `make missed-detection` on the model bench's figures at tt and at ss_cold (the
+runs in the table above). In LSB the error sources are, at tt: kT/C 0.0068, comparator noise
+0.0132 (estimate), residual up to 0.243, one Cm's mismatch 0.0083; at ss_cold: 0.0062, 0.0102,
+0.182 and 0.0083.
+
+| Threshold | Chip error rate | Missed, errors off | Missed, the column's share | False alarm | False alarm, the column's share |
+|---|---|---|---|---|---|
+| 12 | 1e-2 | 3.98e-7 | below 1e-50 | 3.84e-2 | 4.5e-19 (tt), 2.2e-28 (ss_cold) |
+| 13 | 1e-2 | 1.65e-5 | below 1e-50 | 1.06e-2 | 1.6e-18 (tt), 4.1e-27 (ss_cold) |
+| 14 | 1e-3 | 5.55e-7 | below 1e-50 | 2.09e-3 | 3.4e-18 (tt), 3.4e-26 (ss_cold) |
+| 14 | 1e-2 | 5.08e-4 | below 1e-50 | 2.09e-3 | as above |
+| 14 | 1e-1 | 0.211 | below 1e-50 | 2.09e-3 | as above |
+
+The column's Gaussian sources sit at least 0.26 LSB (the half LSB less the largest residual)
+from every threshold with a combined sigma near 0.035 LSB, so its share is tiny at every chip
+error rate, and errors on and off give the same totals to four digits. Shares this small only
+say that these sources do not matter. They are not rates that a measurement could confirm, and
+the model has no non-Gaussian tail (a metastable decision, a supply glitch). The false-alarm
+share is the larger one because the one-sided residual pushes codes up. The Monte Carlo check
+(nine points, 10^6 words each, seeds 1 to 9, error sources raised 6 to 12 times) agreed with the
+closed form within 2.7 sigma at tt and 2.6 sigma at ss_cold.
+
+## The logic's bench (R22)
+
+The SAR's bench (benches/logic/) models the comparator as its latch: cmp changes only at a
+falling clk edge with cmp_en high, holds otherwise, and is unknown before its first firing. col
+follows col_rst, compute and dac by charge conservation from the moment colsw opens. The bench
+asserts every control in every phase and checks codes, over, cal_fail at both ends of the trim
+range, the trim code that the search rule predicts, valid once a frame, and the first code
+within 1 us, at 1 and at 4 columns. The planted slip of cmp_en decoded from the present phase
+(tests/faults/sar_cmp_en_present_phase.patch) gave 25,634 failed checks. Against a comparator
+that ignores cmp_en and the clock, the same slip failed only the cmp_en assertions (986 a run),
+with dac, trim, cal_fail, code and over all passing, so the latch model is what catches it.
+
+- Icarus 13 returns 1 from `$isunknown` on an indexed part-select with a loop variable. The
+  column model copies the part-select into a variable first.
+- The reset test was tried on a scratch RTL without the reset of code: it counted 525 unknown
+  outputs, so it sees a missing reset.
+- At one column the new RTL ran in lockstep with the previous one for 200,000 cycles with random
+  cmp and random resets, with no difference, and `signoff sim column tt` gave the same codes,
+  first code and energy (2.86184 pJ) as before.
+
 ## Targets and limits missed, with attempts
 
 **Column run time (R8, target 1.5 min on one core).** Not a locked row; recorded here.
