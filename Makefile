@@ -9,6 +9,8 @@
 #   make stimuli    rewrite the generated bench stimuli (benches/inc/)
 #   make size       the TTC tool's tables for the switches (doc/design-notes.md keeps them)
 #   make crossings  each block's short bench at every crossing (outside CI; J=N cores, default all)
+#   make logic      the SAR's Icarus benches, reset test and Verilator lint
+#   make flow       the SAR through the stock OpenROAD flow (build/flow): slack and violations
 #   make missed-detection   the correlator's missed-detection and false-alarm rates from the
 #                   model bench's figures at corner C (default tt; run that bench first)
 #   make datasheet  the datasheet's plots and results table, from the last `make check`
@@ -23,7 +25,7 @@ B ?= column
 C ?= tt
 
 .PHONY: all column check test signoff bench stimuli size deps clean gds rules \
-        missed-detection datasheet
+        missed-detection datasheet logic flow
 
 all: $(SAR_SO)
 
@@ -69,6 +71,12 @@ rules: gds
 
 clean:
 	rm -rf $(BUILD)
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 MODEL_FIGURES := $(BUILD)/signoff/roamac/spec/model/$(C)/command.log
 

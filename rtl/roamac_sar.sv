@@ -119,8 +119,9 @@ module roamac_sar #(
         logic       keep_trim, col_over, col_fail;
         logic [4:0] decided;
 
-        // Majority of three with the third decision, read at the edge ending c7
-        assign keep_trim = (votes + {1'b0, cmp[c]}) >= 2'd2;
+        // Majority of three with the third decision, read at the edge ending c7. votes is
+        // at most 2 here, so no adder is needed on cmp's path, which arrives late.
+        assign keep_trim = votes[1] | (votes[0] & cmp[c]);
 
         // Register with the bit under trial decided by cmp
         assign decided = (col_dac & ~bitsel) | (cmp[c] ? bitsel : 5'd0);

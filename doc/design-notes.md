@@ -351,6 +351,38 @@ with dac, trim, cal_fail, code and over all passing, so the latch model is what 
   cmp and random resets, with no difference, and `signoff sim column tt` gave the same codes,
   first code and energy (2.86184 pJ) as before.
 
+## The SAR through the stock OpenROAD flow
+
+flow/run.py takes the SAR (one column) through OpenROAD-flow-scripts on sg13g2_stdcell with
+CORNERS = slow fast and the kit's own Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C), then
+times the routed result in one openroad session at both corners with a 5 % derate
+(flow/figures.tcl). The SDC (flow/roamac_sar.sdc) carries the column's timing: dac, trim,
+compute and col_rst within 1.25 ns of the clock edge with the clock tree, as a max delay against
+the falling edge; cmp_en settled before clk falls; cmp 4.1 ns after the rising edge; the
+results 2.0 ns before the next rising edge into the user's logic. rst_n is the asynchronous
+reset of a two-flop synchroniser. The figures of the last run (`python3 flow/run.py`, 84 s wall,
+100 s of CPU with NUM_CORES = 2): setup slack +0.213 ns (slow), hold slack +0.101 ns (fast),
+0 violations. The die is 112.7 x 112.7 um with a 77.3 x 75.6 um core at 69 % use, 260 cells
+and 540 fillers (42 flip-flops).
+
+- **Setup from cmp to the trim registers.** The first routed SAR missed setup by 65 ps at the
+  slow corner. cmp arrives 4.1 ns after the rising edge, and its cone passed the majority
+  vote's two-bit adder and then three buffers in series. Floorplan changes alone moved the
+  figure between -190 ps and +8 ps (core use 40 to 70 %, placement density 0.60 to 0.85, setup
+  repair margin 0.05 to 0.2 ns, port buffers, restructuring), without touching the SDC. Fix: the
+  vote written as votes[1] | (votes[0] & cmp), equal to the sum on every reachable state (votes
+  is at most 2), gives +0.213 ns with 60 % core use, density 0.75 and a 0.2 ns setup margin. The
+  logic bench gave 0 failures in 228,570 checks after the change.
+- **Extraction at the corners.** The platform's extraction rules are nominal only. With the
+  kit's max rule set used as it is, the total wiring capacitance came out 2.7 times the
+  platform's, and 2.1 times with its min set, so the two sets are not on the platform's scale.
+  Their ratio to the kit's own nominal set on this layout is 1.114 and 0.877, so the nominal
+  extraction is scaled by 1.12 at the slow corner and 0.88 at the fast one. This choice was made
+  after the kit's max set had given -0.265 ns on the first floorplan, so it is recorded here
+  with its reason. Without the derate the slow setup slack would read 0.078 ns higher.
+- **Routing time.** Tracks at 0.48 / 0.42 um from the core's corner and a layer adjustment of 0.3
+  halved global and detailed routing (50 s against 104 s with the platform's settings).
+
 ## Targets and limits missed, with attempts
 
 **Column run time (R8, target 1.5 min on one core).** Not a locked row; recorded here.
