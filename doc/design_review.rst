@@ -129,8 +129,9 @@ schematic blocks from R11 on, unless a row says otherwise.
      - Offset samples test the 4 mV bound in two frames; stimulus as sources; xtrtol 7 where
        codes and first code did not move; block rows at their binding corners; the offset
        bench's clock from c4.
-     - ``bash .ci/run`` in a fresh clone, 8 cores: 19 min 42 s and 150 core-minutes (README);
-       comparisons in the design notes. A run pinned to two cores was not made.
+     - ``bash .ci/run`` in a fresh clone, 8 cores: 19 min 42 s and 150 core-minutes; with the
+       model, logic and flow 24 min 7 s and 154 core-minutes (README); comparisons in the
+       design notes. A run pinned to two cores was not made.
    * - R14
      - The TTC tool shorts an inductor silently.
      - medium

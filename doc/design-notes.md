@@ -247,6 +247,12 @@ and 302 core-minutes at the first landing. ngspice's own accounting in that run:
 runs 89 core-minutes (longest 131 s), the offset bench's 40 samples 42 (63 s a sample), the trim
 search's 10 samples at ff_hot 7. The array's DRC, LVS and extraction took under 10 s.
 
+With the model, the logic and the flow added (the same command at commit 2939b18, 2026-12-25):
+24 min 7 s wall and 154 core-minutes (user 9,215 s, system 40 s), both configurations SIGNOFF
+PASS. The new benches cost little CPU: the model bench 108 s at tt and as much again for its
+planted fault, the flow 100 s on two cores, the logic bench and its fault 3 s each. The spec
+rows took 21.6 min of the wall time and the faults 1.7 min.
+
 ## The model and its bench (R18, R19, R21)
 
 The model is model/column.py: col(count) = VCM + (count + 1/2) Cu VREF / Ctot + injection, with
@@ -398,6 +404,33 @@ and 540 fillers (42 flip-flops).
 5. Stimulus as sources through resistances, writes 2 ns a row, xtrtol = 7, on the extracted
    array: 111 s of CPU at tt, 114 s at ss_cold, 122 s at ff_hot (`signoff sim column`, one
    core each, 2026-12-25; "Cost of CI"). Still over 1.5 min; the device evaluations bound it.
+
+**Trim step at the crossings (own row trim_step, at most 4 mV).** Best figure 5.50 mV at
+ff_pass_wcs with the present cell (`make crossings`). The range and the mean step of a bank come
+from the same two bisections, range = (off0 - off31) / 2 and mean step = (off0 - off31) / 31, so
+a 5-bit range is 15.5 mean steps whatever the unit. Over the crossings the mean step runs from
+3.03 mV (ss_pass_bcs) to 5.50 mV (ff_pass_wcs), a spread of 1.815, while the two rows together
+allow 15.5 x 4 / 40 = 1.55. Scaled so that ff_pass_wcs reads 4.00 mV, the range would fall to
+34.2 mV at ss_pass_bcs and 35.3 mV at ss_1v05_m20.
+1. The bank's unit was made larger so that the range covers 5 sigma of the raw offset and the
+   kickback part (failure 9): step 3.1 mV at ss_cold, but over 4 mV at 12 of the 18 crossings.
+2. Five bits with a smaller unit (lower MIM of each unit 1.14 x 1.7 um, the upper unchanged):
+   3.92 mV at ff_pass_wcs and 3.84 mV at ss_1v32_85, but the range fell to 36.4 mV at
+   ss_1v05_m20 and 35.5 mV at ss_pass_bcs, as the analysis predicts. Not kept.
+3. Six bits, a half unit below the present five (one unit MIM over three in parallel, Cu/4,
+   with a minimum switch and one more inverter): step 2.68, 2.56, 1.52 and 1.48 mV and range
+   84.5, 80.6, 47.8 and 46.3 mV at ff_pass_wcs, ss_1v32_85, ss_1v05_m20 and ss_pass_bcs, and
+   the decision took 1.12 ns at ss_1v05_m20. At ff_pass_wcs the half unit is worth about 0.9 of
+   the local step rather than 0.5, so the steps near mid-code alternate between 0.41 and
+   2.97 mV. The cause is not known. A sixth bit made as an MSB of 32 units (lower MIM
+   1.14 x 2.0 um) took 1.54 ns to decide and gave 35.2 mV of range at ss_1v05_m20, because it
+   doubles the load on the integrating nodes.
+Attempts 2 and 3 ran the comparator bench on scratch copies of the cell and bench, one crossing
+at a time (`signoff sim -j 1 ... comparator --corner C --samples 0`, 118-139 s of CPU each).
+Attempt 3 is the way to hold both rows. It was not built into the column: it needs trim[5:0]
+through the column and its benches, a sixth search frame in the SAR (first code about 0.40 us),
+the logic bench and the flow's ports, the offset bench with mismatch at ss_cold and ff_hot, the
+other 14 crossings, and an explanation of the half unit's weight at ff.
 
 ## Crossings
 

@@ -1,0 +1,257 @@
+# Roamac: self-calibrating charge-domain compute-in-memory column
+
+Roamac is one column of an analog compute-in-memory correlator on IHP SG13G2, made for the
+preamble detector of a low-power radio receiver. Sixteen XNOR bitcells hold a 16-chip weight
+word. Each 50 ns frame the column takes a 16-chip input word, counts the rows where input and
+weight agree in the charge domain, and returns the count as a 5-bit code. A start-up search
+trims the comparator's offset, so the code stays equal to the count at 1.05 V, slow and cold,
+and across mismatch.
+
+## Block diagram
+
+```
+ in[15:0] --> rowdrv (16x dual-rail, kit cells on VREF) --x[i],xb[i]--+
+ compute ---> rowdrv, and the half-LSB cap's driver                    |
+ wl[15:0], bl, blb ----------------------------------------> array (16 bitcells: 6T + 2 TG + Cu)
+                                                                       | col
+ VCM --[colsw: TG] <-- col_rst ----------------------------------------+
+ dac[4:0] --> capdac (32,16,8,4,2 Cm + 1 Cm half-LSB, drivers on VREF) -+
+                                                                       v inp
+ VCM ---------------------------------------------> inn  comparator (NMOS StrongARM, NOR2 clock gate,
+ clk, cmp_en, trim[4:0] --------------------------->      5-bit trim bank, SR latch) --> cmp
+ roamac_sar (SystemVerilog) <-- cmp
+   --> col_rst, compute, dac[4:0], trim[4:0], cmp_en, code[4:0], valid, over, cal_done, cal_fail
+```
+
+Each bitcell is a 6T store whose two transmission gates connect its unit capacitor's bottom
+plate to x (stored 1) or xb (stored 0). The row driver puts the input on x and its complement
+on xb while compute is high, so a bottom plate rises to VREF only where input and weight agree.
+The top plates share col, which colsw resets to VCM before each frame. Cu is two MIM units
+(Cm, 1.2 x 1.2 um, about 2.35 fF each). With Ctot the whole capacitance on col, the column
+settles at
+
+    col = VCM + (count + 1/2) * Cu * VREF / Ctot
+
+where the half LSB comes from a one-Cm capacitor driven by compute. The 5-bit binary DAC
+(16 to 1 Cu) then takes charge back, MSB first, and the comparator keeps each bit while col is
+still above VCM. The result is ratiometric to VREF. One LSB is about 17.4 mV at VREF = 1.0 V.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| in[15:0] | in | VDD | input word (see timing) |
+| wl[15:0], bl, blb | in | VDD | write word lines and bit lines of the 16 bitcells; write while the column is idle |
+| clk | in | VDD | 200 MHz clock, ten cycles a frame |
+| rst_n | in | VDD | asynchronous reset, active low, through a two-flop synchroniser; calibration starts when it rises |
+| code[4:0] | out | VDD | count of the previous frame's word |
+| valid | out | VDD | high for one cycle (c0) when code is new |
+| over | out | VDD | code is 18 or more; code 17 passes with valid |
+| cal_done | out | VDD | trim search finished |
+| cal_fail | out | VDD | trim search ended at code 0 or 31 |
+| vdd | supply | | 1.05 to 1.32 V |
+| vref | supply | | compute and DAC reference, at most VDD - 0.1 V in operation |
+| vcm | in | | about 0.6 VDD from a shared reference buffer |
+| vss | supply | | ground |
+
+At power-up VREF must never exceed VDD by more than 0.3 V, because the bitcells' PMOS sit in
+VDD wells. The benches drive VREF through 20 ohm with 20 pF, VCM through 200 ohm with 5 pF, and
+the clock through 50 ohm with 50 ps edges.
+
+## Timing
+
+A frame is ten cycles, c0 to c9:
+
+| Cycle | Action |
+|---|---|
+| c0 | return: compute and the DAC go to their reset state with colsw open; the last decision of the previous frame is taken, code is registered and valid is high |
+| c1, c2 | col_rst high: colsw removes the residue of the previous frame |
+| c3 | colsw open, a full cycle before any bottom plate moves |
+| c4 | compute high: the column computes |
+| c5 to c9 | SAR trials, MSB first; the comparator fires in each cycle's low half |
+
+The input word must be stable from 1 ns before the rising edge that starts c4 until the rising
+edge that starts the next c0. The row drivers are `in AND compute` with no register, so a word
+changed during the search moves the column between trials. The next word can be presented in
+c0 to c3, and valid marks the start of that window. A code leaves the logic at c0 of the frame
+after its word, 55 ns after the compute edge.
+
+After rst_n rises, colsw is held closed for 8 cycles. Five calibration frames follow, one trim
+bit each, MSB first. Each has the conversion's own shape with the bottom plates in reset, and
+the comparator fires in c5, c6 and c7. The trial bit is kept when the majority of those three
+decisions is 1. The search ends at the largest trim code whose offset is still positive, so the
+residual offset lies between zero and one trim step. The first valid code comes 0.347 us after
+rst_n rises. The search is bit-parallel, so a logic with several columns calibrates them all in
+the same five frames.
+
+Inside the logic, cmp is sampled at rising edges only. cmp_en changes just after a rising edge,
+so the comparator's clock gate NOR2(clk, not cmp_en) opens only in the low half that follows.
+The flow holds the logic to the column's analog budget:
+
+| Path | Constraint | Reason |
+|---|---|---|
+| clk to dac[4:0], trim[4:0], compute, col_rst | within 1.25 ns of the clock edge at the clock pin, clock tree included | the comparator fires 2.5 ns after the edge; DAC buffer 0.15 ns, driver 0.1 ns and settling to 1/8 LSB 1.0 ns take the rest |
+| clk to cmp_en | settled before clk falls | the clock gate must not glitch in the low half |
+| cmp | arrives T/2 + 1.6 ns after the rising edge | clock gate 0.3 ns, decision 1.2 ns, SR latch 0.1 ns |
+
+## Operating range
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.05 | 1.2 | 1.32 | V |
+| VREF | 0.95 | 1.0 | 1.05 | V |
+| VCM | 0.55 VDD | 0.6 VDD | 0.65 VDD | V |
+| Temperature | -20 | 27 | 85 | C |
+| Clock | | 200 | | MHz |
+
+The corners of the sign-off are tt (1.2 V, 27 C, VREF 1.0 V), ss_cold (1.05 V, -20 C,
+VREF 0.95 V, worst-case passives), ff_hot (1.32 V, 85 C, VREF 1.05 V, best-case passives),
+and sf_cold and fs_cold (1.05 V, -20 C, VREF 0.95 V) for the 6T stores.
+
+## Results
+
+Every row of the specification and every own row of the sign-off configuration is in the table
+below, with its figure at each corner where it runs. The figures come from one CI run in a fresh
+clone (`bash .ci/run`, which runs `signoff run` on signoff/array.toml and signoff/roamac.toml).
+Both configurations ended SIGNOFF PASS. The array is the extraction of its drawn layout
+(capacitance only) in every bench that includes it, and the other blocks are hand-written
+schematics. Mismatch rows give the range over their samples. The stretch row gates nothing.
+Blank cells are corners where a row does not run, and each row's reason for its corners is in
+signoff/roamac.toml. The table and the plots are made by doc/figures.py (`make datasheet`) from
+that run's output folder and from `make missed-detection`.
+
+<!-- results: generated by doc/figures.py from a signoff run; do not edit by hand -->
+
+Run: `signoff run signoff/roamac.toml`, CI in a fresh clone at commit 2939b18, 2026-12-25, verdict PASS.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Source | Result |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | at most 1 LSB | 0 |  |  |  |  | extracted array, schematic blocks, SAR RTL | pass |
+| function_every_corner | at least 17 codes | 17 | 17 | 17 | 17 | 17 | extracted array, schematic blocks, SAR RTL | pass |
+| code_error | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | extracted array, schematic blocks, SAR RTL | pass |
+| offset | at least 0.95 share |  | 1 (mean of 40 samples) |  |  |  | extracted array, schematic blocks | pass |
+| settling | at most 3 ns |  | 0.6819 |  |  |  | extracted array, schematic blocks | pass |
+| bandwidth | at most 20 % | 0.5065 |  |  |  |  | TTC tool and .ac on the schematic | pass |
+| calibration | at most 1 us | 0.3466 | 0.3466 | 0.3466 | 0.3466 | 0.3466 | extracted array, schematic blocks, SAR RTL | pass |
+| energy | at most 4 pJ | 2.862 |  |  |  |  | extracted array, schematic blocks, SAR RTL | pass |
+| model_agreement | at most 0.25 LSB | 0.01725 |  |  |  |  | model against extracted array, schematic blocks | pass |
+| code_error_mismatch | at most 1 LSB |  | 0 to 0 in 40 samples |  |  |  | extracted array, schematic blocks, SAR RTL | met (stretch, gates nothing) |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus | pass |
+| logic_checks | at least 1 | 228570 |  |  |  |  | RTL in Icarus | pass |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus | pass |
+| flow_setup_slack | at least 0 ns | 0.2127 |  |  |  |  | OpenROAD, routed | pass |
+| flow_hold_slack | at least 0 ns | 0.1013 |  |  |  |  | OpenROAD, routed | pass |
+| flow_violations | at most 0 | 0 |  |  |  |  | OpenROAD, routed | pass |
+| gain_match | -1 to 1 % | 0.2486 | 0.2715 | 0.2406 | 0.248 | 0.2574 | extracted array, schematic DAC | pass |
+| overwrite | at least 16 rows | 16 | 16 | 16 | 16 | 16 | extracted array, schematic blocks, SAR RTL | pass |
+| bitcell_write | at least 1 |  | 1 |  | 1 | 1 | schematic | pass |
+| bitcell_branch | at most 0.15 ns |  | 0.1203 |  | 0.07376 | 0.08385 | schematic | pass |
+| colsw_injection | at most 0.1 LSB |  | 0.04042 | 0.00376 |  | 0.05028 | schematic | pass |
+| colsw_residue | at most 0.05 LSB |  | 0.008554 | 0 |  | 0.0005142 | schematic | pass |
+| colsw_droop | at most 0.125 LSB |  | 0 | 0.0002737 |  | 1.815e-05 | schematic | pass |
+| rowdrv_writes | at most 0 rows |  |  |  | 0 |  | extracted array, schematic row drivers | pass |
+| dac_settle | at most 1 ns |  | 0.431 |  |  |  | schematic | pass |
+| half_lsb | 0.25 to 0.75 LSB | 0.4985 |  |  |  |  | extracted array, schematic blocks, SAR RTL | pass |
+| clock_gate_disabled | at most 0 decisions | 0 | 0 | 0 |  |  | schematic | pass |
+| clock_gate_high_half | at most 0 decisions | 0 | 0 | 0 |  |  | schematic | pass |
+| clock_gate_enabled | 5 to 5 decisions | 5 | 5 | 5 |  |  | schematic | pass |
+| decision_time | at most 1.2 ns |  | 1.107 |  |  |  | schematic | pass |
+| trim_step | at most 4 mV |  | 3.145 |  |  |  | schematic | pass |
+| trim_range | at least 40 mV | 68.07 | 48.46 | 83.47 |  |  | schematic | pass |
+| trim_covers_ff_hot | at most 0 flag |  |  | 0 to 0 in 10 samples |  |  | extracted array, schematic blocks | pass |
+| decision_follows | at least 1 flag | 1 | 1 | 1 |  |  | schematic | pass |
+
+<!-- end of results -->
+
+![Code error at the five corners](codes.png)
+
+![Settling of the column from count 0 to 16 at ss_cold](settling.png)
+
+![Trim codes of the 40 mismatch samples at ss_cold](offset.png)
+
+The offset samples test the 4 mV bound in two frames after the search, so their figure is the
+trim code that the search chose and whether the bound held. With nominal devices at ss_cold the
+residual after the search is 0.94 mV at trim code 14 (`signoff sim -j 1 signoff/roamac.toml
+offset --corner ss_cold --samples 0`, which bisects it).
+
+## Open items
+
+These are listed in signoff/pending, which CI prints.
+
+- The comparator's trim step misses its own 4 mV row at 12 of the 18 crossings of the operating
+  range, up to 5.50 mV at ff, 1.32 V, 85 C with worst-case passives. A 5-bit bank cannot hold
+  both the 4 mV step and the 40 mV range over the crossings, because its range is 15.5 mean steps
+  and the step spreads by 1.8 times. A sixth trim bit, a half unit below the present five, held
+  both rows at the four crossings where it was tried (2.68 mV and 84.5 mV at the worst one,
+  47.8 mV of range at ss_cold) but is not built.
+- The whole column takes 111 s of CPU at tt on one core against a target of 1.5 minutes.
+- Two sign-off tool items stand in with the project's own checks (a wide-metal spacing case
+  and kit subcircuits written twice into the column's netlist).
+
+## Model
+
+The model (model/column.py) is the settled column of the transfer function above,
+
+    col(count) = VCM + (count + 1/2) * Cu * VREF / Ctot + injection
+
+with four error sources around it: kT/C of col at each opening of colsw, the residual offset
+after the start-up search (between zero and one trim step), the mismatch of the MIM units
+(1 %/sqrt(area in um^2) for one cap_cmim, from the kit's capacitor mismatch library), and the
+comparator's noise. The model bench takes every parameter from block simulations at the same
+corner and compares the model with its own transistor run of the column without the logic,
+comparator on col, at all 17 counts.
+
+The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+It is taken at one bias point of the integration (tail on, latch and precharge off, the pair's
+drains at the latch's turn-on voltage from a transient at the same corner), referred to the
+input through the pair's gm and integrated over 1/(2 T_int).
+
+| Parameter | tt | ss_cold | Unit |
+|---|---|---|---|
+| Model against transistors, worst of 17 counts | 0.0172 | 0.0167 | LSB |
+| Cu | 5.083 | 5.514 | fF |
+| Ctot | 285.1 | 305.7 | fF |
+| LSB | 17.83 | 17.14 | mV |
+| Injection of colsw | -0.37 | -0.63 | mV |
+| Trim step | 4.34 | 3.13 | mV |
+| Raw offset of the comparator, 1 sigma | 4.32 | 4.24 | mV |
+| kT/C on col | 121 | 107 | uV rms |
+| Comparator noise per decision (estimate; bound 4kT/(gm T_int)) | 236 (256) | 175 (190) | uV rms |
+
+The tt column is from the CI run (bench model, extracted array with schematic blocks), and the
+ss_cold column from `signoff sim -j 1 signoff/roamac.toml model --corner ss_cold --samples 0`
+on the same netlists. The locked row is at tt.
+
+## Missed detection
+
+The correlator scores each 16-chip word of a preamble with one column and detects it when the
+code reaches a threshold. A preamble word's count is 16 minus its chip errors, and random data
+gives a count of Binomial(16, 1/2). The rates below are the closed form of model/detection.py
+(`make missed-detection`), from the model bench's figures at tt in the same CI run, with the column's error sources
+on. With them off the totals agree to four digits at every point.
+
+| Threshold | Missed, chip error rate 1e-3 | 1e-2 | 1e-1 | False alarm |
+|---|---|---|---|---|
+| 12 | 4.3e-12 | 4.0e-7 | 1.7e-2 | 3.8e-2 |
+| 13 | 1.8e-9 | 1.7e-5 | 6.8e-2 | 1.1e-2 |
+| 14 | 5.5e-7 | 5.1e-4 | 0.21 | 2.1e-3 |
+
+The column's own share of the missed detections is below 1e-50 at every point, and of the false
+alarms below 4e-18 at tt and 4e-26 at ss_cold. The half LSB between every decision and its
+threshold, less the largest residual offset of 0.24 LSB at tt, is still over seven times the
+combined sigma of the Gaussian sources (about 0.035 LSB). These shares say only that the model's
+error sources do not matter. The model has no non-Gaussian tail such as a metastable decision.
+A Monte Carlo of 10^6 words a point, with seeds 1 to 9 and the error sources raised 6 to 12
+times so that the column causes 150 events or more, agreed with the closed form within 2.7
+sigma at nine points.
+
+![Missed detection against chip error rate](missed_detection.png)
+
+## Layout
+
+The array is 13.5 x 54.0 um: 16 rows at a 3 um pitch and a dummy row at each end. It is drawn
+by layout/array.py with the kit's PCells, is DRC-clean and matches its schematic in LVS, and
+every bench that includes it simulates its extraction (capacitance only). The other blocks are
+hand-written schematics.
+
+![The drawn array](array.png)
