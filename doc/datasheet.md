@@ -227,8 +227,8 @@ on the same netlists. The locked row is at tt.
 The correlator scores each 16-chip word of a preamble with one column and detects it when the
 code reaches a threshold. A preamble word's count is 16 minus its chip errors, and random data
 gives a count of Binomial(16, 1/2). The rates below are the closed form of model/detection.py
-(`make missed-detection`), from the model bench's figures at tt in the same CI run, with the column's error sources
-on. With them off the totals agree to four digits at every point.
+(`make missed-detection`), from the model bench's figures at tt in the same CI run, with the
+column's error sources on. With them off the totals agree to four digits at every point.
 
 | Threshold | Missed, chip error rate 1e-3 | 1e-2 | 1e-1 | False alarm |
 |---|---|---|---|---|
@@ -237,7 +237,7 @@ on. With them off the totals agree to four digits at every point.
 | 14 | 5.5e-7 | 5.1e-4 | 0.21 | 2.1e-3 |
 
 The column's own share of the missed detections is below 1e-50 at every point, and of the false
-alarms below 4e-18 at tt and 4e-26 at ss_cold. The half LSB between every decision and its
+alarms below 4e-18 at tt and 4e-26 at ss_cold (from the ss_cold model run named above). The half LSB between every decision and its
 threshold, less the largest residual offset of 0.24 LSB at tt, is still over seven times the
 combined sigma of the Gaussian sources (about 0.035 LSB). These shares say only that the model's
 error sources do not matter. The model has no non-Gaussian tail such as a metastable decision.
