@@ -11,7 +11,9 @@ trial word's DAC mismatch, taken as independent from decision to decision), and 
 residual offset left by the start-up search, uniform on (0, one trim step]. The common
 part and the residual are integrated by quadrature; everything is in LSB.
 """
+import functools
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,24 +26,19 @@ _HERMITE = np.polynomial.hermite_e.hermegauss(48)
 _LEGENDRE = np.polynomial.legendre.leggauss(16)
 
 
+@dataclass(frozen=True)
 class Errors:
     """The column's error sources, in LSB, for one corner."""
+    ktc: float              # rms, common to the five decisions
+    noise: float            # rms per decision
+    residual_max: float     # one trim step
+    cap_rel_cm: float       # sigma(dC/C) of one Cm
 
-    def __init__(self, ktc, noise, residual_max, cap_rel_cm):
-        for name, value in (("ktc", ktc), ("noise", noise), ("residual_max", residual_max),
-                            ("cap_rel_cm", cap_rel_cm)):
+    def __post_init__(self):
+        for name in ("ktc", "noise", "residual_max", "cap_rel_cm"):
+            value = getattr(self, name)
             if not (value >= 0 and math.isfinite(value)):
                 raise ValueError(f"error source {name} must be finite and >= 0, got {value!r}")
-        self.ktc = ktc                      # rms, common to the five decisions
-        self.noise = noise                  # rms per decision
-        self.residual_max = residual_max    # one trim step
-        self.cap_rel_cm = cap_rel_cm        # sigma(dC/C) of one Cm
-
-    @classmethod
-    def from_column(cls, column):
-        lsb = column.lsb()
-        return cls(ktc=column.ktc_sigma() / lsb, noise=column.noise / lsb,
-                   residual_max=column.trim_step / lsb, cap_rel_cm=column.cap_sigma_rel(1))
 
     @classmethod
     def off(cls):
@@ -117,6 +114,15 @@ def code_probabilities(errors, count):
     return out
 
 
+@functools.lru_cache(maxsize=64)
+def code_table(errors):
+    """P(code | count) for counts 0..16 (rows) and codes 0..31; it depends on the errors
+    alone, so the sweeps over chip error rate and threshold share it."""
+    table = np.array([code_probabilities(errors, c) for c in range(ROWS + 1)])
+    table.flags.writeable = False
+    return table
+
+
 def binomial(n, p):
     """P(k) for k = 0..n."""
     return np.array([math.comb(n, k) * p ** k * (1 - p) ** (n - k) for k in range(n + 1)])
@@ -133,7 +139,7 @@ def rates(errors, chip_error_rate, threshold):
         raise ValueError(f"threshold must be 1..31, got {threshold}")
     if not 0 <= chip_error_rate <= 1:
         raise ValueError(f"chip error rate must be 0..1, got {chip_error_rate}")
-    table = np.array([code_probabilities(errors, c) for c in range(ROWS + 1)])
+    table = code_table(errors)
     below = table[:, :threshold].sum(axis=1)
     at_or_above = table[:, threshold:].sum(axis=1)
     counts = np.arange(ROWS + 1)
@@ -166,10 +172,11 @@ def simulate(errors, chip_error_rate, threshold, words, seed, preamble=True):
     common = np.array([errors.common_sigma(c) for c in range(ROWS + 1)])[count]
     level = count + 0.5 + rng.standard_normal(words) * common
     level += rng.uniform(0, errors.residual_max, words)
+    decision = np.array([errors.decision_sigma(w) for w in range(2 ** BITS)])
     code = np.zeros(words, dtype=np.int64)
     for k in reversed(range(BITS)):
         word = code | 1 << k
-        sigma = np.array([errors.decision_sigma(w) for w in range(2 ** BITS)])[word]
+        sigma = decision[word]
         keep = level - word + rng.standard_normal(words) * sigma > 0
         code = np.where(keep, word, code)
 
