@@ -1,26 +1,33 @@
 // Trim search, binary search and phase sequencer of the Roamac column's SAR readout.
 
 module roamac_sar #(
-    parameter int NCOL     = 1,         // columns, trimmed and converted in parallel
-    parameter int CAL_HOLD = 8          // cycles colsw stays closed after reset
+    parameter int NCOL      = 1,        // columns, trimmed and converted in parallel
+    parameter int TRIM_BITS = 6,        // comparator trim code, one search frame a bit
+    parameter int CAL_HOLD  = 8         // cycles colsw stays closed after reset
 ) (
-    input  logic              clk,
-    input  logic              rst_n,      // asynchronous, active low
-    // column c in bit c of a vector port, or in bits 5c+4..5c
-    input  logic [NCOL-1:0]   cmp,        // 1: col above VCM (plus offset)
-    output logic              col_rst,    // 1: colsw closed
-    output logic              compute,    // 1: bitcells and the half-LSB cap compute
-    output logic [5*NCOL-1:0] dac,        // 1: that DAC bit's bottom plate to VSS
-    output logic [5*NCOL-1:0] trim,       // comparator trim code
-    output logic              cmp_en,     // 1: comparator fires in this cycle's low half
-    output logic [5*NCOL-1:0] code,       // last result
-    output logic              valid,      // 1 for the cycle (c0) in which code is new
-    output logic [NCOL-1:0]   over,       // code >= 18: out of the count's range
-    output logic              cal_done,   // trim search finished
-    output logic [NCOL-1:0]   cal_fail    // trim search ended at 0 or 31
+    input  logic                      clk,
+    input  logic                      rst_n,      // asynchronous, active low
+    // column c in bit c of a vector port, in bits 5c+4..5c of dac and code, and in bits
+    // TRIM_BITS*c+TRIM_BITS-1..TRIM_BITS*c of trim
+    input  logic [NCOL-1:0]           cmp,        // 1: col above VCM (plus offset)
+    output logic                      col_rst,    // 1: colsw closed
+    output logic                      compute,    // 1: bitcells and the half-LSB cap compute
+    output logic [5*NCOL-1:0]         dac,        // 1: that DAC bit's bottom plate to VSS
+    output logic [TRIM_BITS*NCOL-1:0] trim,       // comparator trim code
+    output logic                      cmp_en,     // 1: comparator fires in this cycle's low half
+    output logic [5*NCOL-1:0]         code,       // last result
+    output logic                      valid,      // 1 for the cycle (c0) in which code is new
+    output logic [NCOL-1:0]           over,       // code >= 18: out of the count's range
+    output logic                      cal_done,   // trim search finished
+    output logic [NCOL-1:0]           cal_fail    // trim search ended at 0 or all ones
 );
 
     typedef enum logic [1:0] {HOLD, CAL, CONV} mode_t;
+
+    // One trial bit serves the trim search and the DAC search in turn
+    localparam int SEL_BITS = (TRIM_BITS > 5) ? TRIM_BITS : 5;
+    localparam logic [SEL_BITS-1:0] TRIM_FIRST = SEL_BITS'(1) << (TRIM_BITS - 1);
+    localparam logic [SEL_BITS-1:0] DAC_FIRST  = SEL_BITS'(1) << 4;
 
     // RESET SYNCHRONISER
     // Asserted at once, released on the second rising edge.
@@ -36,10 +43,10 @@ module roamac_sar #(
     end
 
     // SEQUENCER, SHARED BY ALL COLUMNS
-    mode_t      mode;
-    logic [3:0] ph;            // phase of the current cycle, 0..9
-    logic [3:0] hold_cnt;      // cycles spent in HOLD
-    logic [4:0] bitsel;        // one-hot: the bit under trial (trim or dac)
+    mode_t               mode;
+    logic [3:0]          ph;         // phase of the current cycle, 0..9
+    logic [3:0]          hold_cnt;   // cycles spent in HOLD
+    logic [SEL_BITS-1:0] bitsel;     // one-hot: the bit under trial (trim or dac)
 
     // Phase and mode of the next cycle
     logic [3:0] ph_n;
@@ -63,7 +70,7 @@ module roamac_sar #(
             mode     <= HOLD;
             ph       <= 4'd0;
             hold_cnt <= 4'd0;
-            bitsel   <= 5'b10000;
+            bitsel   <= TRIM_FIRST;
             col_rst  <= 1'b1;
             compute  <= 1'b0;
             cmp_en   <= 1'b0;
@@ -86,7 +93,7 @@ module roamac_sar #(
                 CAL: begin
                     if (ph == 4'd9) begin
                         if (bitsel[0]) begin
-                            bitsel   <= 5'b10000;
+                            bitsel   <= DAC_FIRST;
                             cal_done <= 1'b1;
                         end else begin
                             bitsel <= bitsel >> 1;
@@ -98,7 +105,7 @@ module roamac_sar #(
                     if (ph >= 4'd5) begin
                         if (bitsel[0]) begin
                             valid  <= 1'b1;
-                            bitsel <= 5'b10000;
+                            bitsel <= DAC_FIRST;
                         end else begin
                             bitsel <= bitsel >> 1;
                         end
@@ -114,23 +121,26 @@ module roamac_sar #(
     // Each column decides its own trim and DAC bit in the same frame, so the search takes the
     // same time for any number of columns.
     for (genvar c = 0; c < NCOL; c++) begin : g_col
-        logic [4:0] col_dac, col_trim, col_code;
-        logic [1:0] votes;     // calibration: decisions at 1 in this frame
-        logic       keep_trim, col_over, col_fail;
-        logic [4:0] decided;
+        logic [4:0]           col_dac, col_code, dac_trial, decided;
+        logic [TRIM_BITS-1:0] col_trim, trim_trial;
+        logic [1:0]           votes;     // calibration: decisions at 1 in this frame
+        logic                 keep_trim, col_over, col_fail;
+
+        assign trim_trial = bitsel[TRIM_BITS-1:0];
+        assign dac_trial  = bitsel[4:0];
 
         // Majority of three with the third decision, read at the edge ending c7. votes is
         // at most 2 here, so no adder is needed on cmp's path, which arrives late.
         assign keep_trim = votes[1] | (votes[0] & cmp[c]);
 
         // Register with the bit under trial decided by cmp
-        assign decided = (col_dac & ~bitsel) | (cmp[c] ? bitsel : 5'd0);
+        assign decided = (col_dac & ~dac_trial) | (cmp[c] ? dac_trial : 5'd0);
 
         always_ff @(posedge clk or negedge rst_sync_n) begin
             if (!rst_sync_n) begin
                 votes    <= 2'd0;
                 col_dac  <= 5'd0;
-                col_trim <= 5'd0;
+                col_trim <= '0;
                 col_code <= 5'd0;
                 col_over <= 1'b0;
                 col_fail <= 1'b0;
@@ -138,7 +148,7 @@ module roamac_sar #(
                 case (mode)
                     HOLD: begin
                         if (hold_end)
-                            col_trim <= 5'b10000;              // first trial bit, in c0
+                            col_trim <= TRIM_FIRST[TRIM_BITS-1:0];  // first trial bit, in c0
                     end
 
                     CAL: begin
@@ -146,13 +156,13 @@ module roamac_sar #(
                         if (ph == 4'd5 || ph == 4'd6) votes <= votes + {1'b0, cmp[c]};
                         if (ph == 4'd7) begin
                             votes <= 2'd0;
-                            if (!keep_trim) col_trim <= col_trim & ~bitsel;
+                            if (!keep_trim) col_trim <= col_trim & ~trim_trial;
                         end
                         if (ph == 4'd9) begin
                             if (bitsel[0])
-                                col_fail <= (col_trim == 5'd0) || (col_trim == 5'd31);
+                                col_fail <= (col_trim == '0) || (col_trim == '1);
                             else
-                                col_trim <= col_trim | (bitsel >> 1);  // next trial bit, in c0
+                                col_trim <= col_trim | (trim_trial >> 1);  // next trial bit, in c0
                         end
                     end
 
@@ -165,7 +175,7 @@ module roamac_sar #(
                                 col_over <= decided >= 5'd18;
                                 col_dac  <= 5'd0;                  // return, in c0
                             end else begin
-                                col_dac <= decided | (bitsel >> 1);
+                                col_dac <= decided | (dac_trial >> 1);
                             end
                         end
                     end
@@ -175,11 +185,11 @@ module roamac_sar #(
             end
         end
 
-        assign dac[5*c +: 5]  = col_dac;
-        assign trim[5*c +: 5] = col_trim;
-        assign code[5*c +: 5] = col_code;
-        assign over[c]        = col_over;
-        assign cal_fail[c]    = col_fail;
+        assign dac[5*c +: 5]                 = col_dac;
+        assign trim[TRIM_BITS*c +: TRIM_BITS] = col_trim;
+        assign code[5*c +: 5]                = col_code;
+        assign over[c]                       = col_over;
+        assign cal_fail[c]                   = col_fail;
     end
 
 endmodule

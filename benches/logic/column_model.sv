@@ -16,7 +16,11 @@ package roamac_column;
 
     parameter real INJECTION = -0.372e-3;  // opening step of colsw on col
     parameter real TRIM_STEP = 4.335e-3;   // comparator trim step, larger of mid-code and mean
-    parameter real TRIM_MID  = 15.5;       // side A by code, side B by its complement
+
+    // TRIM BANK
+    parameter int  TRIM_BITS = 6;
+    parameter int  TRIM_TOP  = 2 ** TRIM_BITS - 1;     // all-ones code
+    parameter real TRIM_MID  = TRIM_TOP / 2.0;         // side A by code, side B by its complement
 
     // DAC bit k: 2, 4, 8, 16, 32 Cm
     function automatic real dac_cap(int k);
@@ -31,7 +35,7 @@ package roamac_column;
     // Trim search rule: the largest code whose offset, with colsw's opening step, is still
     // positive
     function automatic int trim_expected(real raw_offset);
-        for (int k = 31; k > 0; k--)
+        for (int k = TRIM_TOP; k > 0; k--)
             if (INJECTION + offset_at(raw_offset, k) > 0.0) return k;
         return 0;
     endfunction
@@ -49,18 +53,19 @@ package roamac_column;
 endpackage
 
 
-module roamac_column_model #(
+module roamac_column_model
+    import roamac_column::*;
+#(
     parameter int NCOL = 1
 ) (
-    input  logic              clk,
-    input  logic              col_rst,
-    input  logic              compute,
-    input  logic              cmp_en,
-    input  logic [5*NCOL-1:0] dac,
-    input  logic [5*NCOL-1:0] trim,
-    output logic [NCOL-1:0]   cmp
+    input  logic                      clk,
+    input  logic                      col_rst,
+    input  logic                      compute,
+    input  logic                      cmp_en,
+    input  logic [5*NCOL-1:0]         dac,
+    input  logic [TRIM_BITS*NCOL-1:0] trim,
+    output logic [NCOL-1:0]           cmp
 );
-    import roamac_column::*;
 
     real  col         [NCOL];
     real  count       [NCOL];   // matching rows, changed by the testbench in c0..c3 only
@@ -127,17 +132,18 @@ module roamac_column_model #(
     // A latch: it decides at a falling clk edge with cmp_en high and holds otherwise.
     // Icarus reads an indexed part-select inside $isunknown as unknown, so the column's
     // inputs are copied first.
-    logic [11:0] inputs;
+    logic [TRIM_BITS+6:0] inputs;
 
     always @(negedge clk) begin
         for (int c = 0; c < NCOL; c++) begin
-            inputs = {col_rst, compute, dac[5*c +: 5], trim[5*c +: 5]};
+            inputs = {col_rst, compute, dac[5*c +: 5], trim[TRIM_BITS*c +: TRIM_BITS]};
             if (cmp_en === 1'b1) begin
                 if ($isunknown(inputs)) begin
                     cmp[c] = 1'bx;
                 end else begin
                     firings[c]++;
-                    cmp[c] = (col[c] - VCM + offset_at(raw_offset[c], int'(inputs[4:0])) > 0.0);
+                    cmp[c] = (col[c] - VCM
+                              + offset_at(raw_offset[c], int'(inputs[TRIM_BITS-1:0])) > 0.0);
                     if (firings[c] == flip_slot[c]) cmp[c] = !cmp[c];
                 end
             end else if (cmp_en !== 1'b0) begin

@@ -116,6 +116,7 @@ def bench(workdir):
                      f"{result['failures']} failures")
 
     lints = [("sar_1", [RTL]), ("sar_4", ["-GNCOL=4", RTL]),
+             ("sar_4_trim_5", ["-GNCOL=4", "-GTRIM_BITS=5", RTL]),
              ("cosim", ["--top-module", "roamac_sar_cosim", RTL, COSIM])]
     for name, args in lints:
         rc, out = run(["verilator", "--lint-only", "-Wall", *args], workdir,

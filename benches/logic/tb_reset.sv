@@ -12,21 +12,23 @@ module tb_reset #(
     localparam int  CAL_HOLD   = 8;
     localparam int  FRAME      = 10;
     localparam int  CAL_START  = SYNC + CAL_HOLD;
-    localparam int  CONV_START = CAL_START + 5 * FRAME;
+    localparam int  CONV_START = CAL_START + TRIM_BITS * FRAME;
 
-    // One reset in each of seven places, four times: the hold, the five trim frames and
-    // conversion
-    localparam int N_PLACES = 7;
+    // One reset in each place, four times: the hold, every trim frame and conversion
+    localparam int N_PLACES = TRIM_BITS + 2;
     localparam int N_RESETS = 4 * N_PLACES;
 
     // DUT AND COLUMN
-    logic                clk = 1'b0;
-    logic                rst_n = 1'b1;
-    logic [NCOL-1:0]     cmp;
-    logic                col_rst, compute, cmp_en, valid, cal_done;
-    logic [5*NCOL-1:0]   dac, trim, code;
-    logic [NCOL-1:0]     over, cal_fail;
+    logic                      clk = 1'b0;
+    logic                      rst_n = 1'b1;
+    logic [NCOL-1:0]           cmp;
+    logic                      col_rst, compute, cmp_en, valid, cal_done;
+    logic [5*NCOL-1:0]         dac, code;
+    logic [TRIM_BITS*NCOL-1:0] trim;
+    logic [NCOL-1:0]           over, cal_fail;
 
+    // The SAR's default trim width must be the bank's: a port of another width stops the
+    // compile with a warning.
     roamac_sar #(.NCOL(NCOL)) u_sar (
         .clk, .rst_n, .cmp, .col_rst, .compute, .dac, .trim, .cmp_en, .code, .valid, .over,
         .cal_done, .cal_fail
@@ -51,7 +53,9 @@ module tb_reset #(
     int  checks = 0, unknowns = 0, failures = 0;
     bit  armed = 0;
 
-    task automatic probe(logic [5*NCOL-1:0] value, string name);
+    localparam int WIDTH = ((TRIM_BITS > 5) ? TRIM_BITS : 5) * NCOL;
+
+    task automatic probe(logic [WIDTH-1:0] value, string name);
         checks++;
         if ($isunknown(value)) begin
             unknowns++;
@@ -105,7 +109,7 @@ module tb_reset #(
     endtask
 
     // RESET EVENTS
-    int place, target;
+    int place, target, steps;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed_given)) begin
@@ -122,8 +126,11 @@ module tb_reset #(
 
         for (int k = 0; k <= N_RESETS; k++) begin
             rst_n = 1'b0;
-            for (int c = 0; c < NCOL; c++)
-                u_column.set_column(c, 0.0, real'(draw(-18, 18)) * TRIM_STEP, 0);
+            // offsets in trim steps, up to 2.5 steps beyond the range either way
+            for (int c = 0; c < NCOL; c++) begin
+                steps = draw(-TRIM_TOP / 2 - 3, TRIM_TOP / 2 + 3);
+                u_column.set_column(c, 0.0, real'(steps) * TRIM_STEP, 0);
+            end
 
             // released after a glitch of 0.1 ns up to five cycles, every fourth time at an edge
             #(draw(100, 25000) / 1000.0);
@@ -134,10 +141,14 @@ module tb_reset #(
 
             // the next assertion in its place, at a rising edge every fourth time
             place = (k + 1) % N_PLACES;
-            if (k == N_RESETS)   target = CONV_START + 3 * FRAME;
-            else if (place == 0) target = draw(0, CAL_START - 1);
-            else if (place <= 5) target = CAL_START + FRAME * (place - 1) + draw(0, FRAME - 1);
-            else                 target = CONV_START + draw(0, 6 * FRAME - 1);
+            if (k == N_RESETS)
+                target = CONV_START + 3 * FRAME;
+            else if (place == 0)
+                target = draw(0, CAL_START - 1);
+            else if (place <= TRIM_BITS)
+                target = CAL_START + FRAME * (place - 1) + draw(0, FRAME - 1);
+            else
+                target = CONV_START + draw(0, 6 * FRAME - 1);
             wait (edge_n == target);
             if (k % 4 != 3) #(draw(1, 4999) / 1000.0);
             if (k < N_RESETS)

@@ -7,38 +7,43 @@ module tb_sar #(
     import roamac_column::*;
 
     // FRAME
-    localparam real T_CLK         = 5.0;                     // 200 MHz
-    localparam int  SYNC          = 2;                       // reset synchroniser
-    localparam int  CAL_HOLD      = 8;                       // colsw held closed after reset
+    localparam real T_CLK         = 5.0;                            // 200 MHz
+    localparam int  SYNC          = 2;                              // reset synchroniser
+    localparam int  CAL_HOLD      = 8;                              // colsw held closed after reset
     localparam int  FRAME         = 10;
-    localparam int  CAL_START     = SYNC + CAL_HOLD;         // edge starting trim frame 0
-    localparam int  CONV_START    = CAL_START + 5 * FRAME;   // edge raising cal_done
+    localparam int  CAL_START     = SYNC + CAL_HOLD;                // edge starting trim frame 0
+    localparam int  CONV_START    = CAL_START + TRIM_BITS * FRAME;  // edge raising cal_done
     localparam real FIRST_CODE_NS = 1000.0;
 
     // TEST SET
-    localparam int N_OFFSETS = 14;
+    localparam int N_OFFSETS = 17;
     localparam int N_FLIPS   = 3;
     localparam int N_ROUNDS  = N_OFFSETS + N_FLIPS;
     localparam int N_COUNTS  = 23;
     localparam int N_FRAMES  = N_COUNTS + 1;                 // the last one reads out the last code
 
-    // Raw offsets in trim steps: beyond the range either way, near both ends, and inside
+    // Raw offsets in trim steps from mid-range: beyond the range either way, near both ends,
+    // and inside. Those inside leave 0.6 step at their trim code and those at the ends 0.3 or
+    // 0.4 step, so that colsw's opening step (under 0.2 step) moves none of them.
     function automatic real offset_steps(int i);
         case (i)
-            0:  return -22.0;
-            1:  return -15.9;
-            2:  return -15.2;
-            3:  return -14.3;
-            4:  return -9.35;
-            5:  return -4.7;
-            6:  return -0.45;
-            7:  return 0.2;
-            8:  return 0.85;
-            9:  return 3.4;
-            10: return 8.8;
-            11: return 14.6;
-            12: return 15.1;
-            13: return 21.0;
+            0:  return -45.0;
+            1:  return -31.9;
+            2:  return -31.2;
+            3:  return -29.9;
+            4:  return -24.9;
+            5:  return -18.9;
+            6:  return -9.9;
+            7:  return -0.9;
+            8:  return 0.1;
+            9:  return 1.1;
+            10: return 7.1;
+            11: return 17.1;
+            12: return 24.1;
+            13: return 29.1;
+            14: return 31.1;
+            15: return 31.9;
+            16: return 43.0;
             default: return 0.0;
         endcase
     endfunction
@@ -57,13 +62,16 @@ module tb_sar #(
     endfunction
 
     // DUT AND COLUMN
-    logic                clk = 1'b0;
-    logic                rst_n = 1'b0;
-    logic [NCOL-1:0]     cmp;
-    logic                col_rst, compute, cmp_en, valid, cal_done;
-    logic [5*NCOL-1:0]   dac, trim, code;
-    logic [NCOL-1:0]     over, cal_fail;
+    logic                      clk = 1'b0;
+    logic                      rst_n = 1'b0;
+    logic [NCOL-1:0]           cmp;
+    logic                      col_rst, compute, cmp_en, valid, cal_done;
+    logic [5*NCOL-1:0]         dac, code;
+    logic [TRIM_BITS*NCOL-1:0] trim;
+    logic [NCOL-1:0]           over, cal_fail;
 
+    // The SAR's default trim width must be the bank's: a port of another width stops the
+    // compile with a warning.
     roamac_sar #(.NCOL(NCOL)) u_sar (
         .clk, .rst_n, .cmp, .col_rst, .compute, .dac, .trim, .cmp_en, .code, .valid, .over,
         .cal_done, .cal_fail
@@ -99,7 +107,11 @@ module tb_sar #(
         endcase
     endfunction
 
-    task automatic check(int kind, logic [4:0] got, logic [4:0] want, string what, int column);
+    // Values up to the wider of the DAC and trim codes, compared zero-extended
+    localparam int WIDTH = (TRIM_BITS > 5) ? TRIM_BITS : 5;
+    typedef logic [WIDTH-1:0] value_t;
+
+    task automatic check(int kind, value_t got, value_t want, string what, int column);
         checks++;
         if (got !== want) begin
             failures++;
@@ -149,7 +161,7 @@ module tb_sar #(
     task automatic check_cycle();
         int  n, ph, frame;
         bit  in_cal, in_conv;
-        logic [4:0] want;
+        value_t want;
         n       = edge_n;
         in_cal  = (n >= CAL_START) && (n < CONV_START);
         in_conv = (n >= CONV_START);
@@ -166,29 +178,30 @@ module tb_sar #(
 
         for (int c = 0; c < NCOL; c++) begin
             // DAC: zero up to c4, then the decided bits above the one under trial
-            want = 5'd0;
+            want = '0;
             if (in_conv && ph >= 5) begin
                 int k = 9 - ph;
-                want = (5'(code_want[frame][c]) & ~((5'd2 << k) - 5'd1)) | (5'd1 << k);
+                want = value_t'(code_want[frame][c]) & ~((value_t'(2) << k) - value_t'(1));
+                want = want | (value_t'(1) << k);
             end
             check(DAC, dac[5*c +: 5], want, "dac", c);
 
             // trim: bit under trial set in c0..c7, decided from c8
-            want = 5'd0;
+            want = '0;
             if (in_cal) begin
-                int k = 4 - frame;
-                want = 5'(trim_want[c]) & ~((5'd1 << k) - 5'd1);
-                if (ph <= 7) want = want | (5'd1 << k);
+                int k = TRIM_BITS - 1 - frame;
+                want = value_t'(trim_want[c]) & ~((value_t'(1) << k) - value_t'(1));
+                if (ph <= 7) want = want | (value_t'(1) << k);
             end else if (in_conv) begin
-                want = 5'(trim_want[c]);
+                want = value_t'(trim_want[c]);
             end
-            check(TRIM, trim[5*c +: 5], want, "trim", c);
+            check(TRIM, trim[TRIM_BITS*c +: TRIM_BITS], want, "trim", c);
 
-            want = {4'd0, in_conv && (trim_want[c] == 0 || trim_want[c] == 31)};
+            want = value_t'(in_conv && (trim_want[c] == 0 || trim_want[c] == TRIM_TOP));
             check(CAL_FAIL, cal_fail[c], want, "cal_fail", c);
 
             // code of the previous frame, registered in c0 and held
-            want = (in_conv && frame >= 1) ? 5'(code_want[frame - 1][c]) : 5'd0;
+            want = (in_conv && frame >= 1) ? value_t'(code_want[frame - 1][c]) : '0;
             check(CODE, code[5*c +: 5], want, "code", c);
             check(OVER, over[c], (in_conv && frame >= 1) ? code_want[frame - 1][c] >= 18 : 1'b0,
                   "over", c);
@@ -204,23 +217,35 @@ module tb_sar #(
         if (running && round_first_valid < 0.0) round_first_valid = $realtime - t_release;
 
     // COVERAGE OF THE TEST SET
-    // The offsets are in trim steps, so the set must still reach both ends of the range and
-    // the codes between them once the column's figures change.
+    // The offsets are in trim steps, so the set must still reach both ends of the range, the
+    // codes between them, and every trim bit kept and dropped, once the column's figures
+    // change.
     bit seen_below = 0, seen_above = 0;
-    bit seen_trim [32];
+    bit seen_trim [TRIM_TOP + 1];
 
-    initial for (int k = 0; k < 32; k++) seen_trim[k] = 0;
+    initial for (int k = 0; k <= TRIM_TOP; k++) seen_trim[k] = 0;
 
     task automatic check_coverage();
-        int codes;
+        int codes, bits;
         codes = 0;
-        for (int k = 0; k < 32; k++) codes += seen_trim[k];
+        bits  = 0;
+        for (int k = 1; k < TRIM_TOP; k++) codes += seen_trim[k];
+        for (int b = 0; b < TRIM_BITS; b++) begin
+            bit kept = 0, dropped = 0;
+            for (int k = 1; k < TRIM_TOP; k++)
+                if (seen_trim[k]) begin
+                    if ((k >> b) % 2 == 1) kept = 1;
+                    else                   dropped = 1;
+                end
+            bits += kept && dropped;
+        end
         checks++;
-        if (!seen_below || !seen_above || codes < 8) begin
+        if (!seen_below || !seen_above || codes < 10 || bits < TRIM_BITS) begin
             failures++;
             failed_kind[COVERAGE]++;
-            $display("FAIL test set: offset below the range %0d, above %0d, trim codes inside %0d",
-                     seen_below, seen_above, codes);
+            $display({"FAIL test set: offset below the range %0d, above %0d, trim codes ",
+                      "inside %0d, bits both kept and dropped %0d of %0d"},
+                     seen_below, seen_above, codes, bits, TRIM_BITS);
         end
     endtask
 
@@ -231,7 +256,7 @@ module tb_sar #(
     task automatic run_round(int r);
         round_n = r;
         for (int c = 0; c < NCOL; c++) begin
-            int index = (r < N_OFFSETS) ? (r + 5 * c) % N_OFFSETS : 5 + (r + c) % 6;
+            int index = (r < N_OFFSETS) ? (r + 5 * c) % N_OFFSETS : 4 + (r + c) % 10;
             int flip  = (r < N_OFFSETS) ? 0 : 1 + (r - N_OFFSETS + c) % 3;
             offset_v[c]  = offset_steps(index) * TRIM_STEP;
             trim_want[c] = trim_expected(offset_v[c]);
@@ -239,8 +264,8 @@ module tb_sar #(
             $display("round %0d column %0d: offset %0.2f mV, flipped firing %0d, trim %0d expected",
                      r, c, offset_v[c] * 1e3, flip, trim_want[c]);
             if (trim_want[c] == 0 && INJECTION + offset_at(offset_v[c], 0) <= 0.0) seen_below = 1;
-            if (trim_want[c] == 31) seen_above = 1;
-            if (trim_want[c] > 0 && trim_want[c] < 31) seen_trim[trim_want[c]] = 1;
+            if (trim_want[c] == TRIM_TOP) seen_above = 1;
+            if (trim_want[c] > 0 && trim_want[c] < TRIM_TOP) seen_trim[trim_want[c]] = 1;
         end
 
         @(negedge clk);
@@ -279,8 +304,8 @@ module tb_sar #(
     end
 
     initial begin
-        $display("tb_sar: %0d columns, LSB %0.3f mV, trim step %0.3f mV", NCOL, LSB * 1e3,
-                 TRIM_STEP * 1e3);
+        $display("tb_sar: %0d columns, LSB %0.3f mV, trim step %0.3f mV, %0d trim bits", NCOL,
+                 LSB * 1e3, TRIM_STEP * 1e3, TRIM_BITS);
         repeat (2) @(negedge clk);
         for (int r = 0; r < N_ROUNDS; r++) run_round(r);
         check_coverage();
