@@ -93,5 +93,5 @@ J ?= $(shell nproc)
 
 .PHONY: crossings
 crossings:
-	signoff sim -j $(J) crossings/roamac.toml bitcell rowdrv colsw capdac comparator \
+	signoff sim -j $(J) crossings/roamac.toml bitcell rowdrv colsw capdac comparator trim \
 	    --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings

@@ -112,6 +112,7 @@ Rt1   trim1  0 200
 Rt2   trim2  0 200
 Rt3   trim3  0 200
 Rt4   trim4  0 200
+Rt5   trim5  0 200
 
 Xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
 + x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
@@ -119,7 +120,7 @@ Xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl bl
 + col vdd 0 array
 Xdac col d0 d1 d2 d3 d4 compute vref 0 capdac
 Xsw  col vcm rst rst_b vdd 0 colsw
-Xcmp col vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 cmp vdd 0 comparator
+Xcmp col vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 cmp vdd 0 comparator
 
 .save v(col)
 .tran 10p 39.5n

@@ -63,14 +63,14 @@ def figures(data):
     out.append(m.fmt("lsb_mv", lsb * 1e3))
     out.append(m.fmt("weights_written", float(rows_ok)))
     out.append(m.fmt("cal_fail", float(m.at(t, data["v(cal_fail)"], ts) > 0.5)))
-    out.append(m.fmt("trim_code", float(m.word([m.at(t, data[f"v(trim{k})"], ts) for k in range(5)], vdd / 2))))
+    out.append(m.fmt("trim_code", float(m.word([m.at(t, data[f"v(trim{k})"], ts) for k in range(6)], vdd / 2))))
     for n, c in enumerate(codes):
         out.append(m.fmt(f"code_{counts[n]:02d}", float(-1 if c is None else c)))
     return out
 
 
 REQUIRED = (["v(xcol.col)", "v(vcm)", "v(valid)", "v(over)", "v(cal_fail)", "v(vdd)", "p_tot"]
-            + [f"v(code{k})" for k in range(5)] + [f"v(trim{k})" for k in range(5)]
+            + [f"v(code{k})" for k in range(5)] + [f"v(trim{k})" for k in range(6)]
             + [f"v(xcol.xarr.xc{i}_q)" for i in range(N_ROWS)])
 
 

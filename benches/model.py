@@ -42,8 +42,8 @@ T0_PS = 70_000                  # c0 of frame 0
 T_FRAME_PS = 25_000             # c0..c4
 
 # ---- comparator runs
-TRIM_CODES = (0, 15, 16, 31)
-TRIM_SPAN = {0: 0.16, 15: 0.04, 16: 0.04, 31: 0.16}   # bisection span of inp - inn, V
+TRIM_CODES = (0, 31, 32, 63)
+TRIM_SPAN = {0: 0.16, 31: 0.04, 32: 0.04, 63: 0.16}   # bisection span of inp - inn, V
 TRIM_STEPS = 10
 N_SPREAD = 200                  # input pairs drawn at the bias point
 N_MC = 40                       # whole comparators drawn
@@ -206,10 +206,10 @@ def read_spectrum(path):
 
 def trim_step(offsets):
     """As the comparator bench: the larger of the mid-code step and the mean step."""
-    off0, off15, off16, off31 = (offsets[c] for c in TRIM_CODES)
-    if not off0 > off15 > off16 > off31:
+    off0, off31, off32, off63 = (offsets[c] for c in TRIM_CODES)
+    if not off0 > off31 > off32 > off63:
         raise m.MeasureError(f"trim offsets not falling with the code: {offsets}")
-    return max(off15 - off16, (off0 - off31) / 31)
+    return max(off31 - off32, (off0 - off63) / 63)
 
 
 def spread_sigma(diffs, gm):
@@ -254,7 +254,7 @@ def column_instance():
     ins = " ".join(f"in{i}" for i in range(N_ROWS))
     wls = " ".join(f"wl{i}" for i in range(N_ROWS))
     return (f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 "
-            "trim0 trim1 trim2 trim3 trim4 cmp_en cmp vcm vref vdd 0 column")
+            "trim0 trim1 trim2 trim3 trim4 trim5 cmp_en cmp vcm vref vdd 0 column")
 
 
 def sources(vcm):
@@ -267,7 +267,7 @@ def sources(vcm):
 def fixed_controls():
     """DAC in reset, trim at mid code, comparator disabled (it loads col without firing)."""
     lines = ["Ven cmp_en 0 0"] + [f"Vd{k} d{k} 0 0" for k in range(5)]
-    lines += [f"Vt{k} trim{k} 0 {{vdd*{1 if k == 4 else 0}}}" for k in range(5)]
+    lines += [f"Vt{k} trim{k} 0 {{vdd*{1 if k == 5 else 0}}}" for k in range(6)]
     return lines
 
 
@@ -383,7 +383,7 @@ def comparator_load(k, inp, trims):
 def deck_trim(header, netlist, vdd):
     # As the comparator bench measures it: inp floating-like on 240 fF (DC through 10 Mohm),
     # inn on VCM through 200 ohm and 5 pF, trim through kit inverters, the last of repeated
-    # firings kept, the trip point by bisection of inp at codes 0, 15, 16 and 31. To save
+    # firings kept, the trip point by bisection of inp at codes 0, 31, 32 and 63. To save
     # time one copy a code is bisected side by side, with a span a code and one firing a
     # trial where the bench fires three (at tt the step came out 2 % below that of two
     # firings, 4.34 against 4.42 mV).
@@ -396,10 +396,10 @@ def deck_trim(header, netlist, vdd):
     for k, code in enumerate(TRIM_CODES):
         lines += [f"Vcol{k} cols{k} 0 {vcm:.6g}", f"Rcol{k} cols{k} inp{k} 10meg",
                   f"XCcol{k} inp{k} 0 cap_cmim w=12.6u l=12.6u"]
-        for b in range(5):
+        for b in range(6):
             level = "0" if (code >> b) & 1 else "{vdd}"
             lines += [f"Vt{k}_{b} ts{k}_{b} 0 {level}", f"Xt{k}_{b} tr{k}_{b} ts{k}_{b} vdd 0 sg13g2_inv_1"]
-        lines += comparator_load(k, f"inp{k}", [f"tr{k}_{b}" for b in range(5)])
+        lines += comparator_load(k, f"inp{k}", [f"tr{k}_{b}" for b in range(6)])
     lines.append(".nodeset " + " ".join(f"v(xdut{k}.q)=0" for k in range(len(TRIM_CODES))))
     lines.append(".save " + " ".join(f"v(out{k})" for k in range(len(TRIM_CODES))))
     lines.append(".control")
@@ -430,7 +430,7 @@ def comparator_bench(vdd, title, header, netlist):
              "VDD vdd 0 {vdd}", "Vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)",
              "Rclk clk_s clk 50", "Ven cmp_en 0 {vdd}",
              f"Vinn inn_s 0 {vcm:.6g}", "Rinn inn_s inn 200", "Cinn inn 0 5p"]
-    lines += [f"Vt{k} trim{k} 0 {{vdd*{1 if k == 4 else 0}}}" for k in range(5)]
+    lines += [f"Vt{k} trim{k} 0 {{vdd*{1 if k == 5 else 0}}}" for k in range(6)]
     return lines
 
 
@@ -439,7 +439,7 @@ def input_source(node, level):
 
 
 def comparator_copy(name, inp):
-    return [f"X{name} {inp} inn clk cmp_en trim0 trim1 trim2 trim3 trim4 out_{name} vdd 0 comparator",
+    return [f"X{name} {inp} inn clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 out_{name} vdd 0 comparator",
             f"Xld_{name} outb_{name} out_{name} vdd 0 sg13g2_buf_1"]
 
 

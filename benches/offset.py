@@ -28,7 +28,7 @@ Figures
   within_4mv     1 if |offset| <= 4 mV at the searched code, else 0
   offset_mv      residual offset at the searched code, by bisection   [nominal runs]
   trim_code      the code the search ended at
-  cal_fail       1 if the search ended at 0 or 31 (the logic raises cal_fail), else 0
+  cal_fail       1 if the search ended at 0 or 63 (the logic raises cal_fail), else 0
 """
 import os
 import pathlib
@@ -44,6 +44,7 @@ T_STOP = 50e-9
 BOUND = 4e-3              # the offset row's bound
 RESIDUAL_SPAN = 16e-3     # bisection span for the residual, +-
 RESIDUAL_STEPS = 8        # 32 mV / 2^8 = 0.125 mV
+TRIM_BITS = 6
 
 
 def env(name):
@@ -61,7 +62,7 @@ def deck_text(header, netlist, vdd, mode):
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'column.sp'}",
         ".option method=gear reltol=1e-4",
-        ".param t0=0 t1=0 t2=0 t3=0 t4=0 vtest=0",
+        ".param " + " ".join(f"t{k}=0" for k in range(TRIM_BITS)) + " vtest=0",
         "VDD vdd 0 {vdd}",
         "VREFs vref_s 0 {vref}",
         "Rref vref_s vref 20",
@@ -80,6 +81,7 @@ def deck_text(header, netlist, vdd, mode):
     ]
     for k in range(5):
         lines.append(f"Vd{k} d{k} 0 0")
+    for k in range(TRIM_BITS):
         lines.append(f"Vt{k} trim{k} 0 {{t{k}*vdd}}")
     ins = " ".join(f"in{i}" for i in range(16))
     wls = " ".join(f"wl{i}" for i in range(16))
@@ -89,8 +91,8 @@ def deck_text(header, netlist, vdd, mode):
     lines += [
         "Vbl bl 0 0",
         "Vblb blb 0 {vdd}",
-        f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4"
-        " cmp_en cmp vcm vref vdd 0 column",
+        f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 "
+        + " ".join(f"trim{k}" for k in range(TRIM_BITS)) + " cmp_en cmp vcm vref vdd 0 column",
         ".save v(cmp) v(vdd)",
         ".control",
     ]
@@ -110,7 +112,7 @@ def deck_text(header, netlist, vdd, mode):
 
     def set_code(var):
         out = []
-        for k in range(5):
+        for k in range(TRIM_BITS):
             out.append(f"let tb = floor({var} / {2**k}) - 2*floor({var} / {2**(k+1)})")
             out.append(f"alterparam t{k} = $&tb")
         return out
@@ -126,11 +128,11 @@ def deck_text(header, netlist, vdd, mode):
         return out
 
     # search
-    c += ["let code = 0", "let bit = 16", "repeat 5", "let trial = code + bit"]
+    c += ["let code = 0", f"let bit = {2**(TRIM_BITS - 1)}", f"repeat {TRIM_BITS}", "let trial = code + bit"]
     c += set_code("trial")
     c += frame()
     c += ["if maj gt 0.5", "let code = trial", "end", "let bit = bit/2", "end",
-          "let calfail = (code lt 0.5) + (code gt 30.5)",
+          f"let calfail = (code lt 0.5) + (code gt {2**TRIM_BITS - 1.5})",
           "echo \"cal_fail = $&calfail\"",
           "echo \"trim_code = $&code\""]
 

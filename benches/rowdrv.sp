@@ -7,7 +7,8 @@
 * Sequence (ns): weights w_i = 1 for even i, 0 for odd, written row by row (row i: wl high
 * 2+3i to 4+3i); colsw closed 0-53 and open from 53; in_i = w_i (count 16: every bottom
 * plate rises, half through TG1 and half through TG2); compute rises at 58, falls at 70.
-* Figures: x_delay_ns and xb_delay_ns (compute 50% at the rowdrv pin to x0 / xb1 at 50% of
+* Figures: weights_wrong and rows_flipped (rows not holding the pattern at 57 ns, rows whose
+* value changed since 1 ns), x_delay_ns and xb_delay_ns (compute 50% at the rowdrv pin to x0 / xb1 at 50% of
 * VREF), rail_skew_ns (x0 against xb1 at 50%), settle_ns (compute edge at the rowdrv pin to
 * col within 1/4 LSB of its value at 69.9 ns), step_lsb (col step / LSB, LSB = 0.0174 VREF),
 * return_lsb (|col at 79.9 ns - col before compute| in LSB, after the bottom plates return).
@@ -118,11 +119,11 @@ XIWL14 wl14 wlb_s14 vdd 0 sg13g2_inv_1
 vwl15 wlb_s15 0 pwl(0 {vdd} 47n {vdd} 47.05n 0 49n 0 49.05n {vdd})
 XIWL15 wl15 wlb_s15 vdd 0 sg13g2_inv_1
 
-* defined start for every cell (the writes set them again)
-.ic v(xarr.xc0_q)=0 v(xarr.xc0_qb)={vdd} v(xarr.xc1_q)=0 v(xarr.xc1_qb)={vdd} v(xarr.xc2_q)=0 v(xarr.xc2_qb)={vdd} v(xarr.xc3_q)=0 v(xarr.xc3_qb)={vdd}
-.ic v(xarr.xc4_q)=0 v(xarr.xc4_qb)={vdd} v(xarr.xc5_q)=0 v(xarr.xc5_qb)={vdd} v(xarr.xc6_q)=0 v(xarr.xc6_qb)={vdd} v(xarr.xc7_q)=0 v(xarr.xc7_qb)={vdd}
-.ic v(xarr.xc8_q)=0 v(xarr.xc8_qb)={vdd} v(xarr.xc9_q)=0 v(xarr.xc9_qb)={vdd} v(xarr.xc10_q)=0 v(xarr.xc10_qb)={vdd} v(xarr.xc11_q)=0 v(xarr.xc11_qb)={vdd}
-.ic v(xarr.xc12_q)=0 v(xarr.xc12_qb)={vdd} v(xarr.xc13_q)=0 v(xarr.xc13_qb)={vdd} v(xarr.xc14_q)=0 v(xarr.xc14_qb)={vdd} v(xarr.xc15_q)=0 v(xarr.xc15_qb)={vdd}
+* every cell starts from the complement of the weight written to it, so each write flips it
+.ic v(xarr.xc0_q)=0 v(xarr.xc0_qb)={vdd} v(xarr.xc1_q)={vdd} v(xarr.xc1_qb)=0 v(xarr.xc2_q)=0 v(xarr.xc2_qb)={vdd} v(xarr.xc3_q)={vdd} v(xarr.xc3_qb)=0
+.ic v(xarr.xc4_q)=0 v(xarr.xc4_qb)={vdd} v(xarr.xc5_q)={vdd} v(xarr.xc5_qb)=0 v(xarr.xc6_q)=0 v(xarr.xc6_qb)={vdd} v(xarr.xc7_q)={vdd} v(xarr.xc7_qb)=0
+.ic v(xarr.xc8_q)=0 v(xarr.xc8_qb)={vdd} v(xarr.xc9_q)={vdd} v(xarr.xc9_qb)=0 v(xarr.xc10_q)=0 v(xarr.xc10_qb)={vdd} v(xarr.xc11_q)={vdd} v(xarr.xc11_qb)=0
+.ic v(xarr.xc12_q)=0 v(xarr.xc12_qb)={vdd} v(xarr.xc13_q)={vdd} v(xarr.xc13_qb)=0 v(xarr.xc14_q)=0 v(xarr.xc14_qb)={vdd} v(xarr.xc15_q)={vdd} v(xarr.xc15_qb)=0
 .save v(col) v(compute) v(x0) v(xb1) v(vrefs) v(vdd) v(xarr.xc0_q) v(xarr.xc1_q) v(xarr.xc2_q) v(xarr.xc3_q) v(xarr.xc4_q) v(xarr.xc5_q) v(xarr.xc6_q) v(xarr.xc7_q) v(xarr.xc8_q) v(xarr.xc9_q) v(xarr.xc10_q) v(xarr.xc11_q) v(xarr.xc12_q) v(xarr.xc13_q) v(xarr.xc14_q) v(xarr.xc15_q)
 .tran 10p 80n
 
@@ -198,6 +199,41 @@ if q_15 > 0.1*vd
   let wrong = wrong + 1
 end
 let weights_wrong = wrong
+* rows whose stored value changed between 1 ns and 57 ns
+let flipped = 0
+meas tran s_0 find v(xarr.xc0_q) at=1n
+let flipped = flipped + (abs(q_0 - s_0) gt 0.8*vd)
+meas tran s_1 find v(xarr.xc1_q) at=1n
+let flipped = flipped + (abs(q_1 - s_1) gt 0.8*vd)
+meas tran s_2 find v(xarr.xc2_q) at=1n
+let flipped = flipped + (abs(q_2 - s_2) gt 0.8*vd)
+meas tran s_3 find v(xarr.xc3_q) at=1n
+let flipped = flipped + (abs(q_3 - s_3) gt 0.8*vd)
+meas tran s_4 find v(xarr.xc4_q) at=1n
+let flipped = flipped + (abs(q_4 - s_4) gt 0.8*vd)
+meas tran s_5 find v(xarr.xc5_q) at=1n
+let flipped = flipped + (abs(q_5 - s_5) gt 0.8*vd)
+meas tran s_6 find v(xarr.xc6_q) at=1n
+let flipped = flipped + (abs(q_6 - s_6) gt 0.8*vd)
+meas tran s_7 find v(xarr.xc7_q) at=1n
+let flipped = flipped + (abs(q_7 - s_7) gt 0.8*vd)
+meas tran s_8 find v(xarr.xc8_q) at=1n
+let flipped = flipped + (abs(q_8 - s_8) gt 0.8*vd)
+meas tran s_9 find v(xarr.xc9_q) at=1n
+let flipped = flipped + (abs(q_9 - s_9) gt 0.8*vd)
+meas tran s_10 find v(xarr.xc10_q) at=1n
+let flipped = flipped + (abs(q_10 - s_10) gt 0.8*vd)
+meas tran s_11 find v(xarr.xc11_q) at=1n
+let flipped = flipped + (abs(q_11 - s_11) gt 0.8*vd)
+meas tran s_12 find v(xarr.xc12_q) at=1n
+let flipped = flipped + (abs(q_12 - s_12) gt 0.8*vd)
+meas tran s_13 find v(xarr.xc13_q) at=1n
+let flipped = flipped + (abs(q_13 - s_13) gt 0.8*vd)
+meas tran s_14 find v(xarr.xc14_q) at=1n
+let flipped = flipped + (abs(q_14 - s_14) gt 0.8*vd)
+meas tran s_15 find v(xarr.xc15_q) at=1n
+let flipped = flipped + (abs(q_15 - s_15) gt 0.8*vd)
+let rows_flipped = flipped
 let vc50 = 0.5*vd
 let vx50 = 0.5*vr
 meas tran tc when v(compute)=vc50 rise=1 from=57n to=60n
@@ -215,6 +251,6 @@ let err = abs(v(col) - colf)
 let qlsb = 0.25*lsb
 meas tran tset when err=qlsb fall=last from=58n to=69.9n
 let settle_ns = 1e9*(tset - tc)
-print weights_wrong x_delay_ns xb_delay_ns rail_skew_ns settle_ns step_lsb return_lsb
+print weights_wrong rows_flipped x_delay_ns xb_delay_ns rail_skew_ns settle_ns step_lsb return_lsb
 .endc
 .end

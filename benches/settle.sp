@@ -38,11 +38,12 @@ Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
-Vt4 trim4 0 {vdd}
+Vt4 trim4 0 0
+Vt5 trim5 0 {vdd}
 
 Xcol in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4 cmp_en cmp
++ clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4 trim5 cmp_en cmp
 + vcm vref vdd 0 column
 
 .save v(xcol.col) v(xcol.comp_i) v(vdd)

@@ -67,14 +67,15 @@ def column_reset(vdd):
     ]
     for k in range(5):
         lines.append(f"Vd{k} d{k} 0 0")
-        lines.append(f"Vt{k} trim{k} 0 {vdd if k == 4 else 0}")
+    for k in range(6):
+        lines.append(f"Vt{k} trim{k} 0 {vdd if k == 5 else 0}")
     for i in range(N_ROWS):
         lines.append(f"Vin{i} in{i} 0 0")
         lines.append(f"Vwl{i} wl{i} 0 0")
     ins = " ".join(f"in{i}" for i in range(N_ROWS))
     wls = " ".join(f"wl{i}" for i in range(N_ROWS))
     lines.append(f"Xcol {ins} {wls} bl blb clk col_rst compute d0 d1 d2 d3 d4 "
-                 "trim0 trim1 trim2 trim3 trim4 cmp_en cmp vcm vref vdd 0 column")
+                 "trim0 trim1 trim2 trim3 trim4 trim5 cmp_en cmp vcm vref vdd 0 column")
     # the stored weights (the cells keep them; an operating point alone would not)
     for i in range(N_ROWS):
         b = (WEIGHTS >> i) & 1

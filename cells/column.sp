@@ -12,12 +12,12 @@
 *               when valid is high or in the three cycles after
 *   wl0..wl15   write word lines; bl, blb write bit lines (VDD level, from write drivers)
 *   clk         200 MHz clock (VDD level)
-*   col_rst compute d0..d4 trim0..trim4 cmp_en   from the SAR logic (VDD level)
+*   col_rst compute d0..d4 trim0..trim5 cmp_en   from the SAR logic (VDD level)
 *   cmp         comparator decision to the SAR logic (1: col above vcm)
 *   vcm vref vdd vss
 .subckt column in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4 cmp_en cmp
++ clk col_rst compute d0 d1 d2 d3 d4 trim0 trim1 trim2 trim3 trim4 trim5 cmp_en cmp
 + vcm vref vdd vss
 
 * Control buffers (kit cells on VDD). Loads: rst/rst_b one TG gate pair each; compute
@@ -39,6 +39,7 @@ Xbt1    trim1_i trim1   vdd vss sg13g2_buf_1
 Xbt2    trim2_i trim2   vdd vss sg13g2_buf_1
 Xbt3    trim3_i trim3   vdd vss sg13g2_buf_1
 Xbt4    trim4_i trim4   vdd vss sg13g2_buf_1
+Xbt5    trim5_i trim5   vdd vss sg13g2_buf_1
 Xben    en_i    cmp_en  vdd vss sg13g2_buf_1
 Xbclk   clk_i   clk     vdd vss sg13g2_buf_2      ; comparator clock gate input
 
@@ -56,6 +57,6 @@ Xsw  col vcm rst rst_b vdd vss colsw
 
 Xdac col d0_i d1_i d2_i d3_i d4_i comp_i vref vss capdac
 
-Xcmp col vcm clk_i en_i trim0_i trim1_i trim2_i trim3_i trim4_i cmp vdd vss comparator
+Xcmp col vcm clk_i en_i trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i cmp vdd vss comparator
 
 .ends column

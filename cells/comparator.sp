@@ -1,11 +1,11 @@
-* comparator: NMOS-input StrongARM with its NOR2 clock gate, 5-bit capacitive offset trim
+* comparator: NMOS-input StrongARM with its NOR2 clock gate, 6-bit capacitive offset trim
 * and an SR latch (NOR2) behind one inverter a side. out = 1 when inp > inn (plus the trimmed offset).
 * phi = NOR2(clk, NOT cmp_en): evaluates only in the clock's low half and only when enabled;
 * phi low = reset (integrating nodes and latch outputs precharged to vdd).
-* Trim: side A (switched by trim[4:0]) on the integrating node of the inp device, side B
+* Trim: side A (switched by trim[5:0]) on the integrating node of the inp device, side B
 * (switched by the complement) on the inn device's node; the total load is constant and the
-* offset falls as the code rises (code 0: out = 1 at inp = inn; code 31: out = 0).
-.subckt comparator inp inn clk cmp_en trim0 trim1 trim2 trim3 trim4 out vdd vss
+* offset falls as the code rises (code 0: out = 1 at inp = inn; code 63: out = 0).
+.subckt comparator inp inn clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
 
 * ---- clock gate ----------------------------------------------------------------------
 Xenb  en_b cmp_en vdd vss sg13g2_inv_1          $ cmp_en_b; drives one NOR2 input only
@@ -28,6 +28,12 @@ XM8   dib phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge of integrat
 XM9   lata phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output A
 XM10  latb phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output B
 
+* ---- estimated wire loads, until the cell is drawn (R28) --------------------------------
+XWdia dia vss cparasitic c=10f                  $ 32 trim MIM straps and the route to the pair
+XWdib dib vss cparasitic c=10f                  $ mirror of dia
+XWla  lata vss cparasitic c=2f                  $ latch cross-couple and the inverter input
+XWlb  latb vss cparasitic c=2f                  $ mirror of lata
+
 * ---- SR latch: lata falls when inp wins -> q = 1 ---------------------------------------
 * lata and latb each drive one inverter, never the latch itself: an inverter's input load
 * is the same on both sides in every state (both low in reset, both starting low in a
@@ -36,44 +42,44 @@ XM10  latb phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch ou
 * and the trip point followed the last decision (design notes).
 Xia   sa lata vdd vss sg13g2_inv_1              $ set: high when lata falls
 Xib   sb latb vdd vss sg13g2_inv_1              $ reset: high when latb falls
-Xsr1  q  sb qb vdd vss sg13g2_nor2_1            $ NOR2 latch: q = 1 after a set
-Xsr2  qb sa q  vdd vss sg13g2_nor2_1            $ same cell on the other side
-Xob   out q vdd vss sg13g2_buf_1                $ output buffer: drives a bridge + buffer input
-Xqbd  qbd qb vdd vss sg13g2_inv_1               $ dummy load on qb: same load as q sees
+Xsr1  q  sb qb vdd vss sg13g2_nor2_2            $ NOR2 latch: q = 1 after a set; drive 2 as its twin
+Xsr2  qb sa q  vdd vss sg13g2_nor2_2            $ drive 2: after a reset qb rises through two series PMOS (decision time)
+Xob   out qb vdd vss sg13g2_inv_1               $ out from qb: a set reaches it through three stages
 
 * ---- trim bank -----------------------------------------------------------------------
-* Each unit is two MIMs in series (node -> bp -> vss); the switch grounds bp. Off: the
-* series pair, C/2, hangs on the node; on: C. So a unit adds C/2 of load when switched on,
-* with capacitors that keep their value as the node falls (no MOS caps). Bit k has 2^k
-* units, side A on dia by trim[k], side B on dib by its complement, so the total
-* load is constant. Unit C (1.14 x 1.15 um, about 2.2 fF): a step of 3.1-3.3 mV at ss_cold
-* and a range of +-48 mV (comparator and offset benches); 3.5 mV mid-code and +-83 mV at
-* ff_hot. A 1.5 mV step could not cover 5 sigma plus the systematic kick (design notes).
-* Switches: W doubles with the units from bit 1 up (bits 0 and 1 at minimum width), so each
-* bit's R_on times its C is about the same and bp is held near vss as the node falls.
+* A unit is two MIMs in series (node -> bp -> vss) and its switch grounds bp: off, C/2 hangs
+* on the node, on, C. Bit 0 is a half unit, one MIM over three (3C/4 off, C on). Side A on dia
+* by trim[k], side B on dib by its complement, so the total load stays constant. The MIM is
+* the kit's smallest (MIM.f): range +-48 mV at ss_cold, where 5 sigma of the raw offset and
+* the kick need about 30 mV.
+* In integration bp is held by its switch alone, and a unit weighs less the more its switch's
+* R and drain junction load bp. So every unit has its own 0.3 um switch of one finger (m: one
+* mismatch draw, which enters a weight only through R), the same R and junction a unit at
+* every bit, and the half unit 0.6 um, twice a unit's, as one MIM of C couples into a weight
+* of C/4. Switches shared by a bit's units, with W in proportion and more fingers for the
+* upper bits, left bit 5 heavy: a step of 3.8 mV at 31 to 32 against 2.7 mV at ff_pass_wcs
+* (design notes).
+
 Xtb0  trb0 trim0 vdd vss sg13g2_inv_1           $ complement for side B
 Xtb1  trb1 trim1 vdd vss sg13g2_inv_1
 Xtb2  trb2 trim2 vdd vss sg13g2_inv_1
 Xtb3  trb3 trim3 vdd vss sg13g2_inv_1
 Xtb4  trb4 trim4 vdd vss sg13g2_inv_1
-XSa0  bpa0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xtb5  trb5 trim5 vdd vss sg13g2_inv_1
+XSa0  bpa0 trim0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        $ half unit: twice a unit's switch
 XCa0_0 dia bpa0 cap_cmim w=1.14u l=1.15u
 XDa0_0 bpa0 vss cap_cmim w=1.14u l=1.15u
-XSa1  bpa1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDa0_1 bpa0 vss cap_cmim w=1.14u l=1.15u
+XDa0_2 bpa0 vss cap_cmim w=1.14u l=1.15u
+XSa1  bpa1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        $ one 0.3 um switch a unit
 XCa1_0 dia bpa1 cap_cmim w=1.14u l=1.15u
 XDa1_0 bpa1 vss cap_cmim w=1.14u l=1.15u
-XCa1_1 dia bpa1 cap_cmim w=1.14u l=1.15u
-XDa1_1 bpa1 vss cap_cmim w=1.14u l=1.15u
-XSa2  bpa2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSa2  bpa2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
 XCa2_0 dia bpa2 cap_cmim w=1.14u l=1.15u
 XDa2_0 bpa2 vss cap_cmim w=1.14u l=1.15u
 XCa2_1 dia bpa2 cap_cmim w=1.14u l=1.15u
 XDa2_1 bpa2 vss cap_cmim w=1.14u l=1.15u
-XCa2_2 dia bpa2 cap_cmim w=1.14u l=1.15u
-XDa2_2 bpa2 vss cap_cmim w=1.14u l=1.15u
-XCa2_3 dia bpa2 cap_cmim w=1.14u l=1.15u
-XDa2_3 bpa2 vss cap_cmim w=1.14u l=1.15u
-XSa3  bpa3 trim3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XSa3  bpa3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
 XCa3_0 dia bpa3 cap_cmim w=1.14u l=1.15u
 XDa3_0 bpa3 vss cap_cmim w=1.14u l=1.15u
 XCa3_1 dia bpa3 cap_cmim w=1.14u l=1.15u
@@ -82,15 +88,7 @@ XCa3_2 dia bpa3 cap_cmim w=1.14u l=1.15u
 XDa3_2 bpa3 vss cap_cmim w=1.14u l=1.15u
 XCa3_3 dia bpa3 cap_cmim w=1.14u l=1.15u
 XDa3_3 bpa3 vss cap_cmim w=1.14u l=1.15u
-XCa3_4 dia bpa3 cap_cmim w=1.14u l=1.15u
-XDa3_4 bpa3 vss cap_cmim w=1.14u l=1.15u
-XCa3_5 dia bpa3 cap_cmim w=1.14u l=1.15u
-XDa3_5 bpa3 vss cap_cmim w=1.14u l=1.15u
-XCa3_6 dia bpa3 cap_cmim w=1.14u l=1.15u
-XDa3_6 bpa3 vss cap_cmim w=1.14u l=1.15u
-XCa3_7 dia bpa3 cap_cmim w=1.14u l=1.15u
-XDa3_7 bpa3 vss cap_cmim w=1.14u l=1.15u
-XSa4  bpa4 trim4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XSa4  bpa4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
 XCa4_0 dia bpa4 cap_cmim w=1.14u l=1.15u
 XDa4_0 bpa4 vss cap_cmim w=1.14u l=1.15u
 XCa4_1 dia bpa4 cap_cmim w=1.14u l=1.15u
@@ -107,40 +105,53 @@ XCa4_6 dia bpa4 cap_cmim w=1.14u l=1.15u
 XDa4_6 bpa4 vss cap_cmim w=1.14u l=1.15u
 XCa4_7 dia bpa4 cap_cmim w=1.14u l=1.15u
 XDa4_7 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_8 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_8 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_9 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_9 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_10 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_10 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_11 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_11 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_12 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_12 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_13 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_13 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_14 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_14 bpa4 vss cap_cmim w=1.14u l=1.15u
-XCa4_15 dia bpa4 cap_cmim w=1.14u l=1.15u
-XDa4_15 bpa4 vss cap_cmim w=1.14u l=1.15u
-XSb0  bpb0 trb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XSa5  bpa5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+XCa5_0 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_0 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_1 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_1 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_2 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_2 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_3 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_3 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_4 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_4 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_5 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_5 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_6 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_6 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_7 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_7 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_8 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_8 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_9 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_9 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_10 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_10 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_11 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_11 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_12 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_12 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_13 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_13 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_14 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_14 bpa5 vss cap_cmim w=1.14u l=1.15u
+XCa5_15 dia bpa5 cap_cmim w=1.14u l=1.15u
+XDa5_15 bpa5 vss cap_cmim w=1.14u l=1.15u
+XSb0  bpb0 trb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XCb0_0 dib bpb0 cap_cmim w=1.14u l=1.15u
 XDb0_0 bpb0 vss cap_cmim w=1.14u l=1.15u
-XSb1  bpb1 trb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XDb0_1 bpb0 vss cap_cmim w=1.14u l=1.15u
+XDb0_2 bpb0 vss cap_cmim w=1.14u l=1.15u
+XSb1  bpb1 trb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCb1_0 dib bpb1 cap_cmim w=1.14u l=1.15u
 XDb1_0 bpb1 vss cap_cmim w=1.14u l=1.15u
-XCb1_1 dib bpb1 cap_cmim w=1.14u l=1.15u
-XDb1_1 bpb1 vss cap_cmim w=1.14u l=1.15u
-XSb2  bpb2 trb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSb2  bpb2 trb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
 XCb2_0 dib bpb2 cap_cmim w=1.14u l=1.15u
 XDb2_0 bpb2 vss cap_cmim w=1.14u l=1.15u
 XCb2_1 dib bpb2 cap_cmim w=1.14u l=1.15u
 XDb2_1 bpb2 vss cap_cmim w=1.14u l=1.15u
-XCb2_2 dib bpb2 cap_cmim w=1.14u l=1.15u
-XDb2_2 bpb2 vss cap_cmim w=1.14u l=1.15u
-XCb2_3 dib bpb2 cap_cmim w=1.14u l=1.15u
-XDb2_3 bpb2 vss cap_cmim w=1.14u l=1.15u
-XSb3  bpb3 trb3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XSb3  bpb3 trb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
 XCb3_0 dib bpb3 cap_cmim w=1.14u l=1.15u
 XDb3_0 bpb3 vss cap_cmim w=1.14u l=1.15u
 XCb3_1 dib bpb3 cap_cmim w=1.14u l=1.15u
@@ -149,15 +160,7 @@ XCb3_2 dib bpb3 cap_cmim w=1.14u l=1.15u
 XDb3_2 bpb3 vss cap_cmim w=1.14u l=1.15u
 XCb3_3 dib bpb3 cap_cmim w=1.14u l=1.15u
 XDb3_3 bpb3 vss cap_cmim w=1.14u l=1.15u
-XCb3_4 dib bpb3 cap_cmim w=1.14u l=1.15u
-XDb3_4 bpb3 vss cap_cmim w=1.14u l=1.15u
-XCb3_5 dib bpb3 cap_cmim w=1.14u l=1.15u
-XDb3_5 bpb3 vss cap_cmim w=1.14u l=1.15u
-XCb3_6 dib bpb3 cap_cmim w=1.14u l=1.15u
-XDb3_6 bpb3 vss cap_cmim w=1.14u l=1.15u
-XCb3_7 dib bpb3 cap_cmim w=1.14u l=1.15u
-XDb3_7 bpb3 vss cap_cmim w=1.14u l=1.15u
-XSb4  bpb4 trb4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XSb4  bpb4 trb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
 XCb4_0 dib bpb4 cap_cmim w=1.14u l=1.15u
 XDb4_0 bpb4 vss cap_cmim w=1.14u l=1.15u
 XCb4_1 dib bpb4 cap_cmim w=1.14u l=1.15u
@@ -174,20 +177,37 @@ XCb4_6 dib bpb4 cap_cmim w=1.14u l=1.15u
 XDb4_6 bpb4 vss cap_cmim w=1.14u l=1.15u
 XCb4_7 dib bpb4 cap_cmim w=1.14u l=1.15u
 XDb4_7 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_8 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_8 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_9 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_9 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_10 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_10 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_11 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_11 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_12 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_12 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_13 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_13 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_14 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_14 bpb4 vss cap_cmim w=1.14u l=1.15u
-XCb4_15 dib bpb4 cap_cmim w=1.14u l=1.15u
-XDb4_15 bpb4 vss cap_cmim w=1.14u l=1.15u
+XSb5  bpb5 trb5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+XCb5_0 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_0 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_1 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_1 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_2 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_2 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_3 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_3 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_4 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_4 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_5 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_5 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_6 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_6 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_7 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_7 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_8 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_8 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_9 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_9 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_10 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_10 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_11 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_11 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_12 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_12 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_13 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_13 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_14 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_14 bpb5 vss cap_cmim w=1.14u l=1.15u
+XCb5_15 dib bpb5 cap_cmim w=1.14u l=1.15u
+XDb5_15 bpb5 vss cap_cmim w=1.14u l=1.15u
 .ends comparator

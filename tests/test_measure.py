@@ -138,7 +138,8 @@ def column_record(codes, power, vdd=1.2, lsb=0.0174, q_ok=True):
             "v(cal_fail)": np.zeros_like(t), "v(vdd)": np.full_like(t, vdd), "p_tot": p}
     for k in range(5):
         cols[f"v(code{k})"] = bits[k]
-        cols[f"v(trim{k})"] = np.full_like(t, vdd * ((13 >> k) & 1))
+    for k in range(6):
+        cols[f"v(trim{k})"] = np.full_like(t, vdd * ((45 >> k) & 1))
     for i in range(N_ROWS):
         stored = (WEIGHTS >> i) & 1
         if not q_ok and i == 3:
@@ -166,7 +167,7 @@ def test_column_post_known(tmp_path):
     assert f["col_minus_vcm_count0_lsb"] == pytest.approx(0.5, abs=0.01)
     assert f["lsb_mv"] == pytest.approx(17.4, rel=0.01)
     assert f["first_code_us"] == pytest.approx((T0 + T_FRAME + 0.2e-9 - T_REL) * 1e6, rel=0.01)
-    assert f["trim_code"] == 13
+    assert f["trim_code"] == 45
     assert f["weights_written"] == 16
     assert f["code_05"] == 7
 

@@ -278,13 +278,13 @@ def test_read_spectrum_refuses(tmp_path):
 
 
 def test_trim_step():
-    assert mb.trim_step({0: 65e-3, 15: 1.4e-3, 16: -2.2e-3, 31: -71e-3}) == pytest.approx(136e-3 / 31)
-    assert mb.trim_step({0: 50e-3, 15: 3e-3, 16: -3e-3, 31: -50e-3}) == pytest.approx(6e-3)
+    assert mb.trim_step({0: 65e-3, 31: 0.7e-3, 32: -1.1e-3, 63: -71e-3}) == pytest.approx(136e-3 / 63)
+    assert mb.trim_step({0: 50e-3, 31: 1.5e-3, 32: -1.5e-3, 63: -50e-3}) == pytest.approx(3e-3)
 
 
 def test_trim_step_refuses_wrong_polarity():
     with pytest.raises(m.MeasureError, match="falling"):
-        mb.trim_step({0: -65e-3, 15: -1.4e-3, 16: 2.2e-3, 31: 71e-3})
+        mb.trim_step({0: -65e-3, 31: -0.7e-3, 32: 1.1e-3, 63: 71e-3})
 
 
 def test_spread_sigma():
