@@ -59,7 +59,8 @@ if fires_enabled ne 5
 end
 
 * ---- trip point at mid code (32) by bisection of inp ----------------------------------------
-* Each trial fires three times (cycles 0..2, enabled from 0.3 ns) and keeps the last decision.
+* Each trial fires twice (cycles 0 and 1, enabled from 0.3 ns) and keeps the second decision,
+* as the trim bench does.
 * offset > 0: out = 1 at inp = inn; offset = -(inp - inn at the trip point).
 alter @vens[pwl] = [ 0 $&vd 0.3n $&vd 0.35n 0 ]
 alter @vcb[pwl] = [ 0 0 ]
@@ -70,7 +71,7 @@ repeat 14
   let xm = (xlo + xhi)/2
   let vx = vc0 + xm
   alter vcol dc = $&vx
-  tran 10p 15.2n
+  tran 50p 10.2n
   let o = v(out)[length(v(out))-1]
   if o gt hv
     let xhi = xm
@@ -139,7 +140,7 @@ repeat 14
   let xm = (xlo + xhi)/2
   let vx = vc0 + xm
   alter vcol dc = $&vx
-  tran 10p 15.2n
+  tran 50p 10.2n
   let o = v(out)[length(v(out))-1]
   if o gt hv
     let xhi = xm
@@ -152,6 +153,7 @@ let kick_offset_mv = off32 - off32d
 echo "offset_code32_driven_mv = $&off32d"
 echo "kick_offset_mv = $&kick_offset_mv"
 
+rusage all
 if fail ne 0
   echo "a check of the bench failed"
   quit 1
