@@ -15,7 +15,7 @@ package roamac_column;
     parameter real LSB  = CU * VREF / CTOT;
 
     parameter real INJECTION = -0.372e-3;  // opening step of colsw on col
-    parameter real TRIM_STEP = 4.335e-3;   // comparator trim step, larger of mid-code and mean
+    parameter real TRIM_STEP = 2.158e-3;   // comparator trim step, larger of mid-code and mean
 
     // TRIM BANK
     parameter int  TRIM_BITS = 6;
