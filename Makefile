@@ -3,8 +3,8 @@
 #   make column     the whole column at typical: write, calibrate, 17 conversions; prints the codes
 #   make check      the tests, the array's GDS and rule margins, and `signoff run` on every
 #                   configuration in signoff/
-#   make gds        draw the array (build/gds/array.gds)
-#   make rules      LU.b and wide-metal margins of the drawn array
+#   make gds        draw the array and the comparator (build/gds/)
+#   make rules      LU.b and wide-metal margins of the drawn blocks
 #   make bench B=NAME C=CORNER    one bench at one corner (signoff sim)
 #   make stimuli    rewrite the generated bench stimuli (benches/inc/)
 #   make size       the TTC tool's tables for the switches (doc/design-notes.md keeps them)
@@ -61,13 +61,17 @@ stimuli:
 size:
 	$(PYTHON) sizing/size_switches.py
 
-gds: $(BUILD)/gds/array.gds
+gds: $(BUILD)/gds/array.gds $(BUILD)/gds/comparator.gds
 
 $(BUILD)/gds/array.gds: layout/array.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/array.py
 
+$(BUILD)/gds/comparator.gds: layout/comparator.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
+
 rules: gds
 	$(PYTHON) layout/rule_margins.py $(BUILD)/gds/array.gds
+	$(PYTHON) layout/rule_margins.py $(BUILD)/gds/comparator.gds
 
 clean:
 	rm -rf $(BUILD)

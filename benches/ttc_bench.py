@@ -112,8 +112,8 @@ def lumped_ports(header, netlist, workdir, vdd):
     c_cmp = lumped_cap(header, netlist, workdir, "comparator", [
         f"VDD vdd 0 {vdd}", f"Vin inp 0 dc {vcm:.6g} ac 1", f"Vinn inn 0 {vcm:.6g}",
         f"Vclk clk 0 {vdd}", "Ven cmp_en 0 0",
-        "Vt0 t0 0 0", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 0", f"Vt4 t4 0 {vdd}",
-        "Xc inp inn clk cmp_en t0 t1 t2 t3 t4 out vdd 0 comparator"], "Vin")
+        "Vt0 t0 0 0", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 0", "Vt4 t4 0 0", f"Vt5 t5 0 {vdd}",
+        "Xc inp inn clk cmp_en t0 t1 t2 t3 t4 t5 out vdd 0 comparator"], "Vin")
     # colsw's own device capacitance at col (closed; VCM side held by its source)
     c_sw = lumped_cap(header, netlist, workdir, "colsw", [
         f"VDD vdd 0 {vdd}", f"Vcol col 0 dc {vcm:.6g} ac 1", f"Vvcm vcm 0 {vcm:.6g}",

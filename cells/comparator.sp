@@ -28,12 +28,6 @@ XM8   dib phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge of integrat
 XM9   lata phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output A
 XM10  latb phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output B
 
-* ---- estimated wire loads, until the cell is drawn (R28) --------------------------------
-XWdia dia vss cparasitic c=10f                  $ 32 trim MIM straps and the route to the pair
-XWdib dib vss cparasitic c=10f                  $ mirror of dia
-XWla  lata vss cparasitic c=2f                  $ latch cross-couple and the inverter input
-XWlb  latb vss cparasitic c=2f                  $ mirror of lata
-
 * ---- SR latch: lata falls when inp wins -> q = 1 ---------------------------------------
 * lata and latb each drive one inverter, never the latch itself: an inverter's input load
 * is the same on both sides in every state (both low in reset, both starting low in a

@@ -1,8 +1,10 @@
 import os
 import pya
 
-GDS = "build/gds/array.gds"
-PNG = "doc/array.png"
+# klayout -zz -r layout/array_png.py [-rd gds=... -rd png=... -rd size=WxH]
+GDS = globals().get("gds", "build/gds/array.gds")
+PNG = globals().get("png", "doc/array.png")
+WIDTH, HEIGHT = (int(side) for side in globals().get("size", "360x1300").split("x"))
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -24,4 +26,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(PNG, 360, 1300)
+view.save_image(PNG, WIDTH, HEIGHT)
