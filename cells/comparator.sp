@@ -19,10 +19,10 @@ XM1   dia inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4     $ input pair: W*L = 2.4
 XM2   dib inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4     $ input pair, own instance (mismatch)
 XK1   phi inp phi vss sg13_lv_nmos w=4u l=0.3u ng=2     $ kick compensation on inp
 XK2   phi inn phi vss sg13_lv_nmos w=4u l=0.3u ng=2     $ kick compensation on inn
-XM3   lata latb dia vss sg13_lv_nmos w=2u l=0.2u ng=1    $ latch NMOS: L 0.2 for matching, ref. to input / integration gain
-XM4   latb lata dib vss sg13_lv_nmos w=2u l=0.2u ng=1    $ latch NMOS
-XM5   lata latb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1    $ latch PMOS
-XM6   latb lata vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1    $ latch PMOS
+XM3   lata latb dia vss sg13_lv_nmos w=2u l=0.2u ng=2    $ latch NMOS: L 0.2 for matching, ref. to input / integration gain
+XM4   latb lata dib vss sg13_lv_nmos w=2u l=0.2u ng=2    $ latch NMOS
+XM5   lata latb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2    $ latch PMOS
+XM6   latb lata vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2    $ latch PMOS
 XM7   dia phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge of integrating node A
 XM8   dib phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge of integrating node B
 XM9   lata phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ precharge of latch output A

@@ -389,6 +389,115 @@ and 540 fillers (42 flip-flops).
 - **Routing time.** Tracks at 0.48 / 0.42 um from the core's corner and a layer adjustment of 0.3
   halved global and detailed routing (50 s against 104 s with the platform's settings).
 
+## Six trim bits (R23, R26 to R28)
+
+Figures in this section are from the schematic comparator with nominal devices, in runs of the
+trim bench (`signoff sim -j 1 CONFIG trim --corner C --samples 0`) or of the timing bench
+(`... comparator ...`), on 2026-12-26. Runs at a crossing or of a trial cell used a scratch
+configuration outside signoff/ that includes crossings/roamac.toml and points the comparator at
+a copy of the cell.
+
+**Why five bits fell short at ff.** We bisected the five-bit offset of the cell as landed at
+codes 0, 1, 2, 4, 8, 16, 31 and 12 to 19 at ff_pass_wcs (a scratch copy of the comparator bench
+with fifteen codes, 487 s of CPU):
+
+| Code | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|
+| Offset, mV | 19.21 | 12.47 | 7.10 | 0.28 | -3.12 | -9.99 | -15.44 | -22.41 |
+
+The steps from 12 to 19 are 6.74, 5.37, 6.82, 3.40, 6.87, 5.45 and 6.97 mV, so both things
+happen. The steps alternate, because bit 0 is heavy: from code 0 one unit of bit 0 takes
+6.47 mV, a unit of bit 1 5.85 mV and a unit of bits 2 to 4 5.14 to 5.27 mV. And the step at
+mid-code is short (3.40 mV), because the four lower bits together outweigh bit 4 a unit. The
+largest of these steps, 6.97 mV, was above the row's figure of 5.50 mV (the mean step), which
+therefore did not bound the largest step.
+
+The cause is the switch. In integration a unit's bottom plate bp is held at vss by its switch
+alone while the integrating node falls, in about 100 ps at ff. The more the switch's R and its
+drain junction let bp move, the less the unit weighs. Bit 0 had one unit on a minimum switch,
+half the R·C a unit of bits 1 to 4 (0.075 um a unit), so it weighed more. Bit 1 (two units on
+one 0.15 um switch) was still 14% heavier a unit than bits 2 to 4, whose switches have the same
+width a unit; the minimum-width device's own R and junction were not separated. At ss_cold the
+nodes fall in about 300 ps, the switches matter less, and the five-bit step met 4 mV there.
+
+**The six-bit bank.** Bit 0 is a half unit (one upper MIM over three lower ones) and every
+switch carries the same R and drain junction a unit. The steps below are the trim bench's
+(largest of all 63 steps, ff_pass_wcs):
+
+| Cell | Step 31 to 32, mV | Largest step, mV | Range at ff_pass_wcs, mV |
+|---|---|---|---|
+| switches 0.3 um a unit, one switch a bit (bits 4 and 5 with two and four fingers) | 3.80 | 3.80 | 86.0 |
+| one single-finger 0.3 um switch a unit, one bp a unit | 2.67 | 2.99 | 84.1 |
+| one single-finger 0.3 um switch a unit, one bp a bit (m in the netlist) | 2.66 | 2.99 | 84.1 |
+
+With shared switches bit 5 was heavy: its four fingers share drains, so a unit of bit 5 had
+about half the drain junction of a unit of bits 1 to 3, and a bp with less load swings the unit
+further. A switch of one finger a unit gives every unit the same junction and R, and the step
+from 31 to 32 fell to 2.66 mV. A bp a unit and a bp a bit gave the same figures, the latter at
+0.63 of the CPU time (159 s against 251 s), so the units of a bit share bp and their switches
+are one device with m (one mismatch draw, which enters a weight only through R). The half unit's
+switch is 0.6 um: one MIM of C couples into a weight of C/4, so the same R would cost it twice
+the share of its weight that it costs a unit.
+
+The six bits also carry the estimated wire loads of R28 (10 fF on dia and dib, 2 fF on lata and
+latb), which lowered the range: 40.7 mV at ss_cold with the tail at 4 um. Two changes were tried
+against the range and the decision time at ss_cold, with the largest step at ff_hot:
+
+| Cell | Range at ss_cold, mV | Largest step at ff_hot, mV | Decision at ss_cold, ns |
+|---|---|---|---|
+| tail 4 um, upper MIM 1.14 x 1.15 um | 40.7 | 2.87 | 1.128 |
+| upper MIM 1.14 x 1.30 um | 45.5 | 3.28 | 1.168 |
+| tail 6 um | 43.4 | 3.19 | 1.040 |
+| tail 6 um, upper MIM 1.14 x 1.22 um (kept) | 45.9 | 3.42 | 1.056 |
+
+A unit weighs Cu^2/(Cu + Cl), so a larger upper MIM adds weight faster than load. A wider tail
+raises the pair's Id/gm, which scales every trim weight, and integrates faster. The kept cell
+reads, at the extremes of the crossings, a range of 44.1 mV at ss_pass_bcs and a largest step
+of 3.57 mV at ff_pass_wcs, a margin of about 10% on both rows.
+
+**The trim bench (R27, R30).** The offset is bisected at code 0 and 63 (+-200 mV, 14 steps), at
+the six single-bit codes about the offset that a binary bank would give, and the steps follow
+from the bit weights. The single-bit weights do not add up: at ff_pass_wcs their plain sum fell
+5.9% short of the span from code 0 to 63 (5.2% at tt and ss_cold), and the offset falls faster
+as the code rises. With the weights scaled to the span, the largest predicted step was 5.66 mV
+at 31 to 32 where the bisection gave 3.76 mV, on the cell with shared switches. The bench
+therefore treats the offset as a quadratic in the code's summed weight, off(0) - x - q x^2,
+with the weights and q from the eight bisections, and then bisects, for each carry, the pair of
+codes with its largest predicted step. Every step of that carry is scaled by the bisected pair's
+ratio to its prediction. The bisected step of the top carry (31 to 32) was 35 to 40% above the
+quadratic's prediction at tt, ss_cold and ff_hot, and the others within 12%, so the
+confirmations carry the figure. A trial fires the comparator twice at a 50 ps bound on the time
+step: against three firings at 10 ps the step from 31 to 32 moved by 0.03 mV at ff_pass_wcs
+(3.794 against 3.763 mV), at 0.37 of the CPU time. A run takes about 150 s of CPU a corner.
+
+**Decision time with the wire loads (R28).** With the estimates in place the decision took
+1.206 ns at ss_cold, over the 1.2 ns budget: the set path ran through the set inverter, both
+NOR2 gates and the two stages of the output buffer. The output now comes from qb through one
+inverter (a set reaches it in three stages), the NOR2 gates are drive 2 (a reset raises qb
+through two series PMOS), and the dummy inverter on q went, since the SR latch's own loads no
+longer reach the regenerating nodes:
+
+| Output stage | Decision at ss_cold, ns (rise, fall) |
+|---|---|
+| buf_1 from q, NOR2 drive 1 | 1.206 (1.206, 1.054) |
+| inv_1 from qb | 1.171 (0.991, 1.171) |
+| inv_1 from qb, NOR2 drive 2 | 1.136 |
+| inv_1 from qb, no dummy on q | 1.150 |
+| inv_1 from qb, NOR2 drive 2, no dummy on q (kept) | 1.125 (1.003, 1.125) |
+
+With the tail at 6 um and the larger upper MIM the decision takes 1.056 ns.
+
+**The row drivers' bench (R26).** Each cell now starts from the complement of the weight written
+to it, and the bench counts the rows whose value changed: 16 of 16 at sf_cold, none holding a
+wrong weight (`signoff sim rowdrv sf_cold`, extracted array). Row rowdrv_flips holds it.
+
+**The column with six bits.** `signoff sim column` on the extracted array with the schematic
+comparator and its estimates: all 17 codes right at tt, ss_cold and ff_hot, first code
+0.39658 us (was 0.34658 us with five frames), trim code 30, 28 and 30, energy 3.175 pJ at tt
+(2.86 pJ with five bits). The offset bench at ss_cold ends at trim 28 with a residual of
+0.81 mV. The model bench at tt gives model_agreement 0.0173 LSB and a trim step (the larger of
+the mid-code step and the mean step) of 2.158 mV, which the logic bench's column model takes.
+
 ## Targets and limits missed, with attempts
 
 **Column run time (R8, target 1.5 min on one core).** Not a locked row; recorded here.
