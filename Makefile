@@ -88,7 +88,7 @@ missed-detection:
 	$(PYTHON) model/missed_detection.py $(MODEL_FIGURES) --out $(BUILD)/missed-detection/$(C)
 
 datasheet:
-	$(PYTHON) doc/figures.py --run $(BUILD)/signoff/roamac --missed $(BUILD)/missed-detection/$(C)
+	$(PYTHON) doc/figures.py --run $(BUILD)/signoff --missed $(BUILD)/missed-detection/$(C)
 
 # Crossings stay out of signoff/ because CI runs every configuration there; the corner names
 # are read from their own configuration.
