@@ -24,9 +24,9 @@ class Pen:
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(layer[name]).insert(self.trans * shape)
 
-    def place(self, device, x, y, **params):
+    def place(self, device, x, y, rotation=db.DTrans.R0, **params):
         variant = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.trans * db.DTrans(x, y)))
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.trans * db.DTrans(rotation, x, y)))
 
     def via(self, number, x, y):
         self.box(f"Via{number}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -62,19 +62,31 @@ Y_TOP = 16.8                # SR latch row, vdd at its bottom
 # ---- trim bank, side A (the side B instance is its mirror image) ----
 # A unit is a C MIM (top plate on dia) and its D MIM (top plate on bp, bottom plate on vss),
 # bp's TopVia1 between them. Two columns of units, D outside and C inside; the two C columns
-# carry one dia TopMetal1 strip each, joined below them, over a vss Metal5 shield between the
+# carry one dia TopMetal1 strip each, joined above them, over a vss Metal5 shield between the
 # columns' bp plates (without it bp4 and bp5 shared 3 fF, and a bit's weight followed its
 # neighbour's state). A bit's D top plates share one TopMetal1 plate, so bits take a wider
-# pitch (TopMetal1 space 1.64 um). Every unit has its own switch under it.
+# pitch (TopMetal1 space 1.64 um). Every unit has its own switch under it. The C MIM is
+# turned a quarter, 1.22 um across and 1.14 um along the column, so both MIMs keep one pitch.
 UNIT = 1.75                 # MIM pitch in a bit (MIM.b)
 STEP = 3.29                 # MIM pitch across bits: bp plates 1.64 um apart on TopMetal1
 C_X = 4.79                  # C MIM: its dia strip (1.64 um wide) 1.65 um from the bp plate
+C_ACROSS = 1.22
 MIRROR = 2 * C_X + 4.42     # inner column = outer column mirrored; dia strips 1.64 um apart
 OUTER = [(2, 2), (5, 16)]                    # bit, slots, from the bottom
-INNER = [(1, 1), (0, 3), (3, 4), (4, 8)]     # bit 0: three D MIMs, its C MIM on the lowest
+INNER = [(0, 3), (3, 4), (4, 8), (1, 1)]     # bit 0: three D MIMs, its C MIM on the highest
 LINE_PITCH = 0.42
 LINE_LOW = -2.1             # trim lines enter at the bank's bottom edge
 BANK_EDGE = 15.6
+
+# Bit 0 starts the inner column and its C MIM starts the inner dia strip, so no strip runs
+# beside its other two D plates: with a strip beside them bp0 took 0.66 fF of dia against
+# 0.29 fF for a unit, and bit 0 weighed 1.38 steps. dia leaves through the gap above bit 0:
+# bp0's plate, its vss frame, the exit pad, a vss bar, then bp3's plate 1 um from the pad.
+DIA_V = Y_DIA - Y_BANK
+EXIT_PAD = 0.31             # half the exit's Metal5 pad
+FRAME = 0.25                # bp0's C plate to its vss frame (Mn.e)
+EXIT_V = 1.74 + FRAME + 0.75 + EXIT_PAD     # exit pad above bit 0's C MIM
+EXIT_GAP = EXIT_V + EXIT_PAD + 1.0 + 0.6    # bit 0's C MIM to bit 3's first
 
 
 def slots(bits):
@@ -82,13 +94,13 @@ def slots(bits):
     found, v = [], 0.0
     for bit, count in bits:
         for index in range(count):
-            found.append((bit, v, bit != 0 or index == 0))
+            found.append((bit, v, bit != 0 or index == count - 1))
             v += UNIT
-        v += STEP - UNIT
+        v += EXIT_GAP - UNIT if bit == 0 else STEP - UNIT
     return found
 
 
-def switch(pen, bit, v, line):
+def switch(pen, bit, v, line, to_rail):
     """A unit's switch: drain up to its bp bridge, source and a ptap to the vss plate, gate to the line."""
     width = SWITCH_W[bit]
     x, y = 1.595, v + 0.2
@@ -115,62 +127,85 @@ def switch(pen, bit, v, line):
     pen.box("Metal1", x - 0.83, y - 0.44, source + 0.08, y - 0.18)
     pen.place("ptap1", x - 1.0, y - 0.5, w="0.5u", l="0.5u")
     pen.stack(x - 0.3, y - 0.31, 1, 5)
-    if v == 0:
+    if to_rail:
         pen.box("Metal1", x - 0.83, ROW - Y_BANK, x - 0.15, y - 0.18)      # down to the vss rail
     return top + 0.295
 
 
-def unit_column(pen, bits, lines):
-    """D MIMs at u = 0, C MIMs at C_X, trim lines at negative u; returns the slots."""
-    found = slots(bits)
+def unit_column(pen, found, bits, lines, strip):
+    """D MIMs at u = 0, C MIMs at C_X, trim lines at negative u."""
     low, high = found[0][1], found[-1][1]
+    c_slots = [v for _, v, c in found if c]
     pen.box("Metal5", -0.6, low - 0.6, 1.74, high + 1.75)                  # D bottom plates: vss
     for bit, count in bits:
         own = [v for b, v, _ in found if b == bit]
         own_c = [v for b, v, c in found if b == bit and c]
         end = 0.245 if count == 1 else 0.06                                # TopMetal1 1.64 um wide
         if len(own_c) < len(own):
-            # D MIMs with no C beside them: the plate kept 3 um from dia, or it couples as a C would
+            # D MIMs with no C beside them: the plate kept 3 um from dia, or it couples as a C
+            # would; the part under the TopVia1 runs beside the dia strip no higher than the C MIM
             pen.box("TopMetal1", -0.06, own[0] - end, 1.58, own[-1] + 1.15 + end)
-            pen.box("TopMetal1", -0.06, own_c[0] - 0.06, 2.89, own_c[0] + 1.58)
+            pen.box("TopMetal1", -0.06, own_c[0] - 0.43, 2.89, own_c[0] + 1.21)
         else:
             pen.box("TopMetal1", -0.06, own[0] - end, 2.89, own[-1] + 1.15 + end)   # D top plates: bp
-        pen.box("Metal5", C_X - 0.6, own_c[0] - 0.6, C_X + 1.74, own_c[-1] + 1.75)  # C bottom plates: bp
+        pen.box("Metal5", C_X - 0.6, own_c[0] - 0.6, C_X + C_ACROSS + 0.6, own_c[-1] + 1.74)  # C bottom plates: bp
         for v in own:
             pen.place("cmim", 0, v, w="1.14u", l="1.15u")
         for v in own_c:
-            pen.place("cmim", C_X, v, w="1.14u", l="1.15u")
+            pen.place("cmim", C_X + C_ACROSS, v, db.DTrans.R90, w="1.14u", l="1.22u")
             pen.box("Metal5", 1.95, v + 0.2, C_X - 0.5, v + 0.95)               # bp bridge
             pen.box("TopVia1", 2.05, v + 0.365, 2.47, v + 0.785)
-            line_top = switch(pen, bit, v, lines[bit])
+            line_top = switch(pen, bit, v, lines[bit], v == c_slots[0])
         pen.box("Metal2", lines[bit] - 0.1, LINE_LOW, lines[bit] + 0.1, line_top)
-    c_slots = [v for _, v, c in found if c]
-    pen.box("TopMetal1", C_X - 0.25, -1.7, C_X + 1.39, c_slots[-1] + 1.21)   # C top plates: dia
-    return found
+    pen.box("TopMetal1", C_X - 0.25, strip[0], C_X + 1.39, strip[1])          # C top plates: dia
 
 
 OUTER_LINES = {2: -0.1, 5: -0.1 - LINE_PITCH}
 INNER_LINES = {bit: -0.1 - LINE_PITCH * index for index, (bit, _) in enumerate(INNER)}
 LINES = OUTER_LINES | {bit: MIRROR - u for bit, u in INNER_LINES.items()}   # in the bank's frame
 
+# the inner column ends level with the outer one and starts below it
+outer = slots(OUTER)
+inner = slots(INNER)
+inner = [(bit, v + outer[-1][1] - inner[-1][1], c) for bit, v, c in inner]
+c_top = outer[-1][1]
+strip_top = c_top + 2.21
 bank = layout.create_cell("trim_bank")
 bank_pen = Pen(bank)
-outer = unit_column(bank_pen, OUTER, OUTER_LINES)
-inner = unit_column(Pen(bank, db.DTrans(db.DTrans.M90, MIRROR, 0)), INNER, INNER_LINES)
-bank_pen.box("TopMetal1", C_X - 0.25, -1.7, MIRROR - C_X + 0.25, -0.06)      # the dia strips joined
-shield_top = max(v for _, v, c in outer + inner if c) + 1.75
-bank_pen.box("Metal5", MIRROR / 2 - 0.1, -1.4, MIRROR / 2 + 0.1, shield_top)   # shield between bp plates
+inner_pen = Pen(bank, db.DTrans(db.DTrans.M90, MIRROR, 0))
+bit0 = next(v for bit, v, c in inner if bit == 0 and c)
+unit_column(bank_pen, outer, OUTER, OUTER_LINES, (-1.7, strip_top))
+unit_column(inner_pen, inner, INNER, INNER_LINES, (bit0 - 0.06, strip_top))
+bank_pen.box("Metal5", MIRROR / 2 - 0.1, -1.4, MIRROR / 2 + 0.1, c_top + 1.75)   # shield between bp plates
 bank_pen.stack(MIRROR / 2, -1.2, 1, 5)
 bank_pen.box("Metal1", MIRROR / 2 - 0.15, ROW - Y_BANK, MIRROR / 2 + 0.15, -1.2)
 
-# dia leaves the inner C column through bit 0's empty places, at the core's dia track, on
-# Metal4 under the inner D column's vss plate
-DIA_V = Y_DIA - Y_BANK
+# The dia strips join above the columns, 1 um past bit 1's C MIM, and the outer strip keeps
+# the join it had below bit 2: bits 1 and 2, the strips' end units, so keep the coupling to
+# dia they had (0.40 and 0.66 fF, where strips ended level with their C MIMs gave 0.34 and
+# 0.57 fF).
+bank_pen.box("TopMetal1", C_X - 0.25, strip_top - 1.64, MIRROR - C_X + 0.25, strip_top)
+bank_pen.box("TopMetal1", C_X - 0.25, -1.7, MIRROR / 2 + 0.5, -0.06)       # over the shield's foot
+
+# bp0's vss frame: Metal5 beside its C plate's two ends. The half unit's lower MIMs share one
+# plate and have no switch, bridge or C plate of their own, so bp0 carried 1.9 fF of wiring
+# to vss where three units carry 2.9 fF; the frame brings it to 2.95 fF.
+for low in (bit0 + 1.74 + FRAME, bit0 - 0.6 - FRAME - 0.5):
+    inner_pen.box("Metal5", 1.7, low, C_X + C_ACROSS + 0.6, low + 0.5)
+
+# dia's exit: a pad under the inner strip, a vss bar between it and bp3's plate (so bp3's end
+# unit faces vss, as bp0's does), Metal4 under the inner D column's vss plate to the core's
+# dia track
+exit_v = bit0 + EXIT_V
+inner_pen.box("Metal5", 1.7, exit_v + EXIT_PAD + 0.21, C_X + C_ACROSS + 0.6, exit_v + EXIT_PAD + 0.41)
 DIA_U = MIRROR - C_X - 0.57
-bank_pen.box("Metal5", DIA_U - 0.4, DIA_V - 0.4, DIA_U + 0.4, DIA_V + 0.4)
-bank_pen.box("TopVia1", DIA_U - 0.21, DIA_V - 0.21, DIA_U + 0.21, DIA_V + 0.21)
-bank_pen.via(4, DIA_U, DIA_V)
-bank_pen.box("Metal4", DIA_U - 0.2, DIA_V - 0.15, BANK_EDGE, DIA_V + 0.15)
+RISER_U = MIRROR - 0.4
+bank_pen.box("Metal5", DIA_U - EXIT_PAD, exit_v - EXIT_PAD, DIA_U + EXIT_PAD, exit_v + EXIT_PAD)
+bank_pen.box("TopVia1", DIA_U - 0.21, exit_v - 0.21, DIA_U + 0.21, exit_v + 0.21)
+bank_pen.via(4, DIA_U, exit_v)
+bank_pen.box("Metal4", DIA_U - 0.2, exit_v - 0.15, RISER_U + 0.15, exit_v + 0.15)
+bank_pen.box("Metal4", RISER_U - 0.15, exit_v - 0.15, RISER_U + 0.15, DIA_V + 0.15)
+bank_pen.box("Metal4", RISER_U - 0.15, DIA_V - 0.15, BANK_EDGE, DIA_V + 0.15)
 
 
 # ---- core ----
@@ -245,13 +280,13 @@ for point in (gate(0.515, 1.685), enable(0.47, 1.685)):
     pin_via(point)
     pen.wire("Metal2", [(point.x, point.y), (point.x, 0.0)])
 
-# TAIL: XMt, gate from below; XM11 in the bottom row's n-well
-pen.place("nmos", -0.66, Y_TAIL, w="4u", l="0.13u", ng=2)
+# TAIL: XMt, strips S D S D from the left, gates from below; XM11 in the bottom row's n-well
+pen.place("nmos", -0.66, Y_TAIL, w="6u", l="0.13u", ng=3)
 for x in (-0.51, 0.51):
     pen.box("Metal1", x - 0.08, ROW, x + 0.08, Y_TAIL)
-for x in (-0.32, 0.19):
+for x in (-0.32, 0.19, 0.70):
     pen.box("GatPoly", x, Y_TAIL - 0.3, x + 0.13, Y_TAIL)
-pen.box("GatPoly", -0.405, Y_TAIL - 0.55, 0.405, Y_TAIL - 0.25)
+pen.box("GatPoly", -0.405, Y_TAIL - 0.55, 0.915, Y_TAIL - 0.25)
 pen.box("Cont", -0.08, Y_TAIL - 0.48, 0.08, Y_TAIL - 0.32)
 pen.stack(0.0, Y_TAIL - 0.4, 1, 3)
 phi_out = phi_buffer(0.875, 1.78)
@@ -266,6 +301,7 @@ pen.stack(0.0, 1.4, 1, 2)
 pen.box("Metal1", -0.15, 1.22, 0.935, 1.48)
 strip_via(1.06, 0.7)
 pen.wire("Metal2", [(1.06, 0.7), (1.06, 6.2), (0.0, 6.2)])
+strip_via(1.02, 6.2)                                         # the third finger's drain
 strip_via(0.0, Y_TAIL + 1.0)
 pen.wire("Metal2", [(0.0, Y_TAIL + 1.0), (0.0, Y_PAIR + 0.5)])
 
