@@ -602,8 +602,10 @@ def run(workdir, header, netlist, vdd, vref, temp):
     t_int, v_on = integration_window(data, vdd, after=7e-9)
     t_read, gain = regeneration_gain(data, after=2.5e-9, before=5e-9)
 
-    netlist_text = pathlib.Path(netlist).read_text()
-    devices = subckt_devices(netlist_text, "comparator", ("XMt", "XM1", "XM2"))
+    # The noise run's pair and tail are the schematic's devices, which LVS matches to the
+    # drawing; the extracted netlist renames them and splits them into fingers.
+    schematic = (ROOT / "cells" / "comparator.sp").read_text()
+    devices = subckt_devices(schematic, "comparator", ("XMt", "XM1", "XM2"))
     log = ngspice(workdir, "noise", deck_noise(header, devices, vdd, v_on))
     gm = figure_value(log, "pair_gm")
     i_d = figure_value(log, "pair_id")

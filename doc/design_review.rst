@@ -1,9 +1,11 @@
 Roamac design review
 ====================
 
-The plan was reviewed four times: before any circuit (R1 to R10), after the column ran on its
-schematic (cases 1 to 4 and R11 to R13), on the first landing's tools (R14 to R17), and on the
-plan of the model, the logic's bench and the flow before they were built (R18 to R22). Each
+The plan was reviewed five times: before any circuit (R1 to R10), after the column ran on its
+schematic (cases 1 to 4 and R11 to R13), on the first landing's tools (R14 to R17), on the
+plan of the model, the logic's bench and the flow before they were built (R18 to R22), and on
+the plan to draw the remaining blocks, add a sixth trim bit and build sixteen columns (R23 to
+R31). Each
 finding is a failing case worked by hand or found by running the tools; the plan and the design
 changed for every one. The table gives the case, its severity (high: a wrong code or a failed
 row; medium: a figure or a cost off its budget; low: a misleading message or document), the fix,
@@ -194,3 +196,70 @@ schematic blocks from R11 on, unless a row says otherwise.
        before the first firing) and every control is asserted in every phase.
      - bench logic; [[fault]] tests/faults/sar_cmp_en_present_phase.patch fails logic_bench
        (25,634 failed checks; against a static comparator only the 986 cmp_en assertions fail).
+   * - R23
+     - trim_step was judged at ss_cold only, its best corner (3.1 mV), while the step read
+       4.39 mV at tt and 5.4 mV at ff_hot.
+     - high
+     - Six trim bits; trim_step, trim_monotonic and trim_range judged at tt, ss_cold and ff_hot,
+       and recorded at the 18 crossings.
+     - rows trim_step, trim_monotonic, trim_range (trim bench, extracted comparator, three
+       corners); ``make crossings`` (design notes, "Crossings").
+   * - R24
+     - The DAC meets gain_match only through six plain capacitors copied from the array's
+       extraction, which neither move with the cap corner nor stand where the kit has a MIM.
+     - medium
+     - Open: the DAC is drawn with the array's unit geometry, after the comparator.
+     - gain_match on the two extractions (not yet built).
+   * - R25
+     - signoff/array.toml names three of the lock's five corners.
+     - low
+     - Open: every analog configuration gets the five corners with the DAC's drawing.
+       signoff/comparator.toml already has all five.
+     - ``signoff run signoff/array.toml`` at five corners (not yet built).
+   * - R26
+     - The row drivers' bench started every cell at q = 0, so half its writes changed nothing
+       and no 1-to-0 write was made.
+     - medium
+     - Each cell starts from the complement of the weight written to it.
+     - rowdrv bench: row rowdrv_flips, 16 of 16 rows flipped at sf_cold; rowdrv_writes.
+   * - R27
+     - trim_step printed the larger of the mid-code and the mean step, which does not bound the
+       largest step (some step above 5.50 mV at ff_pass_wcs).
+     - high
+     - The trim bench bisects code 0, the six single-bit codes and code 63, computes all 63
+       steps from the weights and the bank's curvature, and bisects each carry's largest pair.
+       The five-bit shortfall was explained first: at ff_pass_wcs its steps alternated 6.7 and
+       5.4 mV (bit 0 heavy on its smaller switch) and the mid-code step was 3.4 mV.
+     - trim bench at tt, ss_cold, ff_hot; tests/test_trim_weights.py (known weights give known
+       steps, a heavy or light bit and a wrong sign show, garbled or missing output fails);
+       design notes, "Six trim bits".
+   * - R28
+     - The comparator's integrating and latch nodes carried no wire load, with 80 ps of margin
+       on the decision time.
+     - high
+     - Estimated loads (10 fF on dia and dib, 2 fF on lata and latb) until drawn; with them the
+       decision took 1.206 ns, so the output now comes from qb through one inverter, the SR
+       latch's NOR2 gates are drive 2 and the tail is 6 um: 1.056 ns. Judged on the extraction.
+     - timing bench at ss_cold on the schematic with the estimates (1.056 ns), then row
+       decision_time in signoff/comparator.toml on the extraction (1.122 ns).
+   * - R29
+     - Sixteen comparators kick one VCM line; the count-dependent part cannot be trimmed and a
+       four-column bench on the same VCM cannot fail.
+     - high
+     - Open: comes with the sixteen-column macro (VCM decoupling in each slice, a scaled
+       few-column bench).
+     - not yet built.
+   * - R30
+     - Bisecting every trim code costs about 72 core-minutes at three corners, and CI would
+       reach about 270 core-minutes.
+     - medium
+     - Bit weights in place of 64 bisections, the comparator bench split into a timing and a
+       trim bench, trials of two firings at a 50 ps bound; CPU recorded after the extraction.
+     - timed ``bash .ci/run`` in a fresh clone (README, design notes "Cost of CI").
+   * - R31
+     - The SAR's port loads are one slice's pins, while in the macro compute and col_rst feed
+       sixteen slices and about 110 fF of wire.
+     - high
+     - Open: comes with the sixteen-column macro (port loads from its floorplan, per-slice
+       buffering).
+     - not yet built.

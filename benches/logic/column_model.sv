@@ -3,19 +3,19 @@
 
 package roamac_column;
 
-    // MODEL BENCH AT tt (model, extracted array with schematic blocks)
+    // MODEL BENCH AT tt (model, extracted array and comparator, schematic blocks)
     parameter real CU    = 5.083e-15;      // one bitcell, one LSB, wiring included
     parameter real CM    = CU / 2.0;       // DAC and half-LSB units carry the same overhang
     parameter real CHALF = CM;             // half-LSB cap
-    parameter real CTOT  = 285.06e-15;     // col with the comparator's input, switch and wire
+    parameter real CTOT  = 287.83e-15;     // col with the comparator's input, switch and wire
 
     // CORNER tt
     parameter real VREF = 1.0;
     parameter real VCM  = 0.72;            // 0.6 VDD at 1.2 V
     parameter real LSB  = CU * VREF / CTOT;
 
-    parameter real INJECTION = -0.372e-3;  // opening step of colsw on col
-    parameter real TRIM_STEP = 2.158e-3;   // comparator trim step, larger of mid-code and mean
+    parameter real INJECTION = -0.400e-3;  // opening step of colsw on col
+    parameter real TRIM_STEP = 2.266e-3;   // comparator trim step, larger of mid-code and mean
 
     // TRIM BANK
     parameter int  TRIM_BITS = 6;

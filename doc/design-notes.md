@@ -357,6 +357,24 @@ with dac, trim, cal_fail, code and over all passing, so the latch model is what 
   cmp and random resets, with no difference, and `signoff sim column tt` gave the same codes,
   first code and energy (2.86184 pJ) as before.
 
+**Six trim bits.** The SAR's trim width is a parameter (TRIM_BITS, 6). One one-hot trial bit,
+as wide as the wider of the trim and DAC codes, serves the trim search and then the DAC search.
+The search takes six frames; cal_fail is raised at code 0 or 63, and the cosim wrapper's output
+vector is 23 bits wide. `python3 benches/logic/run.py` (2026-12-26) gave 0 failures in 279,892
+checks and 0 unknown outputs: tb_sar 61,821 checks at one column and 154,521 at four, cal_done
+346.5 ns and the first valid code 396.5 ns after rst_n rises; the reset test 33 resets at each
+column count. Verilator -Wall was clean at 1 and 4 columns, at TRIM_BITS = 5 and on the
+wrapper. The test set's 17 offsets are in trim steps and reach trim 0 below the range and with
+a positive residual, trim 63 at and beyond the top, and 12 codes inside, with every trim bit
+both kept and dropped; with the step at 1.9, 2.2, 2.6 and 4.335 mV the trim codes and the
+result were the same. The planted cmp_en slip gave 29,367 failed checks.
+- Icarus 13 warned "Static variable initialization requires explicit lifetime" on a variable
+  given an initial value inside the reset test's initial block, and the bench fails on any
+  compiler message. The variable is declared at module level.
+- With TRIM_BITS passed to the SAR by the testbenches, a wrong default (5) still passed the
+  bench, while the flow uses the default. The testbenches now rely on the default, so a trim
+  port of another width stops the compile.
+
 ## The SAR through the stock OpenROAD flow
 
 flow/run.py takes the SAR (one column) through OpenROAD-flow-scripts on sg13g2_stdcell with
@@ -388,6 +406,11 @@ and 540 fillers (42 flip-flops).
   with its reason. Without the derate the slow setup slack would read 0.078 ns higher.
 - **Routing time.** Tracks at 0.48 / 0.42 um from the core's corner and a layer adjustment of 0.3
   halved global and detailed routing (50 s against 104 s with the platform's settings).
+- **Six trim bits.** `python3 flow/run.py` (2026-12-26, 137 s wall, 166 s of CPU): setup slack
+  +0.115 ns at slow and +0.591 ns at fast, hold slack +0.102 ns at fast and +0.300 ns at slow,
+  0 violations. The die is 115.8 x 115.8 um with an 80.2 x 79.4 um core at 68 % use, 276 cells
+  (44 flip-flops). The worst setup path is still cmp to a trim register; the sixth bit took
+  0.098 ns of the +0.213 ns.
 
 ## Six trim bits (R23, R26 to R28)
 
@@ -497,6 +520,79 @@ comparator and its estimates: all 17 codes right at tt, ss_cold and ff_hot, firs
 (2.86 pJ with five bits). The offset bench at ss_cold ends at trim 28 with a residual of
 0.81 mV. The model bench at tt gives model_agreement 0.0173 LSB and a trim step (the larger of
 the mid-code step and the mean step) of 2.158 mV, which the logic bench's column model takes.
+
+## The comparator drawn
+
+layout/comparator.py draws the comparator with the kit's PCells and places the kit's standard
+cells from the kit's own layouts: 47.8 x 39.1 um. The input pair is one diffusion ordered dummy,
+A A B B B B A A, dummy, whose dummies have gate, source and drain on tail; the latch pairs are
+interdigitated A B A B on shared poly; the precharge and kick devices sit mirrored beside their
+own side. Each trim bank has two columns of units: the upper (C) MIMs face each other under
+their own dia TopMetal1 strips and the lower (D) MIMs sit outside, a vss Metal5 shield runs
+between the C columns' bp plates, and every unit has its own switch and ptap below it. Bank B
+is a mirror instance of bank A. `signoff run signoff/comparator.toml` (2026-12-26): DRC clean,
+LVS matched (194 devices, 13 ports), 251 fF of extracted wiring.
+
+| Net | Extracted wiring, fF | Estimate on the schematic (R28) |
+|---|---|---|
+| dia, dib | 16.6, 16.7 (9.6 of it to the units' own bp plates) | 10 |
+| lata, latb | 3.6, 3.7 | 2 |
+| inp, inn | 3.7, 3.1 | none |
+
+About 9.6 fF of dia's wiring is TopMetal1 fringe onto each unit's own bp plate, in parallel
+with that unit's upper MIM, so it moves with the code rather than loading dia; the fixed part
+is about 7 fF.
+
+Failures met while drawing, each fixed in the script:
+- Adjacent unit MIMs were 0.59 um apart, under MIM.b (0.60 um); the unit pitch is 1.75 um.
+- Vias at wire corners had no 0.05 um end cap; wires now run 0.145 um past each via.
+- Two Via1s overlapped where a latch source met a pair drain (V1.a); the source now joins the
+  pair's via on Metal1.
+- Dummies with their gates on vss stayed in LVS as extra devices. A dummy is dropped only when
+  gate, source and drain share one net, so the dummy gates go to tail.
+- A latch source was left floating because the script took a via of the other net as its own;
+  LVS caught it.
+- With the C columns facing at the minimum Metal5 space, bp4 and bp5 coupled 3.2 fF, so a bit's
+  weight followed its neighbour's state. The Metal5 shield between the C columns brings it to
+  0.003 fF, at 0.45 fF more on dia.
+- A TopMetal1 join under the bank, and later a Metal5 bar, added 1.4 to 2 fF from dia to vss.
+  The dia strips now join directly below the C columns.
+- The first SR latch, with its NOR2 gates on opposite sides of the axis, decided in 1.210 ns at
+  ss_cold. The NOR2 pair and the output inverter now sit side by side in a second row, which
+  keeps q and qb short.
+- The shared vss rail of the two cell rows merged tap contacts into bars (CntB rules); both rows
+  sit on the 0.48 um site grid.
+- phi's lower branch ran to one side only and coupled 0.42 fF onto inp against 0.22 fF onto inn.
+  phi now spreads to both sides alike: 0.34 and 0.27 fF.
+- The first drawing followed an earlier schematic (tail 4 um, upper MIMs 1.14 x 1.15 um), and
+  LVS found both. The upper MIMs, 1.14 x 1.22 um, are turned a quarter so both columns keep the
+  1.75 um pitch; Magic reads them as w=1.22 l=1.14 and LVS matches them on area.
+- **Bit 0 heavy.** Bit 0's bp plate ran beside the dia strip over its three lower plates, so it
+  took 0.66 fF of dia against 0.29 fF for a unit, and it coupled 0.44 and 0.20 fF to bp1 and
+  bp3, which float at about 0.4 of dia when their bits are off: 1.38 mean steps from the
+  extracted capacitances. Bit 0 now starts the inner column with its upper MIM at the end of the
+  dia strip, so no strip runs beside its other two plates; dia leaves through a gap above bit 0.
+  A vss Metal5 frame beside its upper plate gives bp0 the wiring to vss of a unit (2.95 fF
+  against 1.9 fF). Attempt 1 (bit 0 at the column's top, dia out below the join) gave a largest
+  step of 3.65 mV and a smallest of 1.55 mV at ff_hot; attempt 2 (the kept arrangement without a
+  vss bar between the exit pad and bp3) gave 3.48 mV at 55 to 56, bp3's end unit heavy. With the
+  bar the trim bench on the extraction reads 3.44 mV at ff_hot, with bit 0 at 0.95 mean steps
+  (0.98 at ss_cold).
+
+**On the extraction** (`signoff sim -j 1 signoff/roamac.toml trim --corner C --samples 0` and
+the timing bench in `signoff run signoff/comparator.toml`, nominal devices):
+
+| Figure | tt | ss_cold | ff_hot | Schematic with estimated loads |
+|---|---|---|---|---|
+| largest trim step, mV (row at most 4) | 2.537 | 1.668 | 3.444 | 1.70 (ss_cold), 3.42 (ff_hot) |
+| smallest trim step, mV | 1.752 | 1.231 | 2.367 | 1.34, 2.69 |
+| trim range, mV (row at least 40) | 66.71 | 44.25 | 87.09 | 45.9, 93.4 |
+| decision at ss_cold, ns (row at most 1.2) | | 1.122 (rise 0.995) | | 1.056 |
+
+The decision time grew by 66 ps on the extraction. Removing groups of the extracted wiring
+from the netlist and running the falling decision again at ss_cold showed where it goes: dia and
+dib's own wiring 45 ps, lata and latb 51 ps, the SR latch and out 60 ps. The 78 ps left to the
+budget is about 10 fF on the integrating nodes.
 
 ## Targets and limits missed, with attempts
 
