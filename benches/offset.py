@@ -10,13 +10,13 @@ session, so that every transient of the search sees the same mismatch draw.
 
 The frame is the calibration frame of the SAR logic (architecture, "Calibration"),
 made here by sources in place of the logic's bridges, into the column's own kit
-buffers: colsw closed for a hold (0..10 ns), then one frame from 10 ns: c0 open,
-c1..c2 closed, open from c3 (25 ns), compute and the DAC in reset, the comparator
-fired in c5, c6 and c7, and col floating on its full capacitance (array, DAC,
-colsw, comparator input). The search is the SAR's rule: trim bits MSB first, the
-trial bit kept when the majority of the three decisions is 1.
+buffers. Each frame starts at c1 from the operating point with colsw closed, which is
+where c1 and c2 leave col; colsw opens at c3 (10 ns), compute and the DAC stay in
+reset, the comparator fires in c5, c6 and c7, and col floats on its full capacitance
+(array, DAC, colsw, comparator input). The search is the SAR's rule: trim bits MSB
+first, the trial bit kept when the majority of the three decisions is 1.
 
-The test input: the VCM source (which also feeds inn) steps by vtest at 27 ns, after
+The test input: the VCM source (which also feeds inn) steps by vtest at 12 ns, after
 colsw has opened, so the comparator sees col - inn = -vtest plus its offset. The
 majority is 1 below the offset and 0 above it. A mismatch sample runs two frames
 after the search, at vtest = -4 mV and +4 mV: the offset lies within 4 mV, of either
@@ -38,9 +38,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-T_STEP = 27e-9            # VCM step, in c3 after colsw opened at 25 ns
-T_SAMPLE = (39.9e-9, 44.9e-9, 49.9e-9)   # decisions of c5, c6, c7, just before the edges
-T_STOP = 50e-9
+T_STEP = 12e-9            # VCM step, in c3 after colsw opened at 10 ns
+T_SAMPLE = (24.9e-9, 29.9e-9, 34.9e-9)   # decisions of c5, c6, c7, just before the edges
+T_STOP = 35e-9
 BOUND = 4e-3              # the offset row's bound
 RESIDUAL_SPAN = 16e-3     # bisection span for the residual, +-
 RESIDUAL_STEPS = 8        # 32 mV / 2^8 = 0.125 mV
@@ -72,11 +72,11 @@ def deck_text(header, netlist, vdd, mode):
         "Cvcm vcm 0 5p",
         # the clock starts at c4: while cmp_en is low the clock gate holds the comparator,
         # and the trim code and offset were the same with it running from 0 (design notes)
-        "Vclk clk_s 0 pulse(0 {vdd} 30n 50p 50p 2.45n 5n)",
+        "Vclk clk_s 0 pulse(0 {vdd} 15n 50p 50p 2.45n 5n)",
         "Rclk clk_s clk 50",
         # sources in place of the logic's bridges (30 ps edges), into the column's buffers
-        "Vrst col_rst 0 pwl(0 {vdd} 10.1n {vdd} 10.13n 0 15.1n 0 15.13n {vdd} 25.1n {vdd} 25.13n 0)",
-        "Ven cmp_en 0 pwl(0 0 35.1n 0 35.13n {vdd})",
+        "Vrst col_rst 0 pwl(0 {vdd} 10.1n {vdd} 10.13n 0)",
+        "Ven cmp_en 0 pwl(0 0 20.1n 0 20.13n {vdd})",
         "Vcomp compute 0 0",
     ]
     for k in range(5):
