@@ -18,9 +18,9 @@ and across mismatch.
  dac[4:0] --> capdac (32,16,8,4,2 Cm + 1 Cm half-LSB, drivers on VREF) -+
                                                                        v inp
  VCM ---------------------------------------------> inn  comparator (NMOS StrongARM, NOR2 clock gate,
- clk, cmp_en, trim[4:0] --------------------------->      5-bit trim bank, SR latch) --> cmp
+ clk, cmp_en, trim[5:0] --------------------------->      6-bit trim bank, SR latch) --> cmp
  roamac_sar (SystemVerilog) <-- cmp
-   --> col_rst, compute, dac[4:0], trim[4:0], cmp_en, code[4:0], valid, over, cal_done, cal_fail
+   --> col_rst, compute, dac[4:0], trim[5:0], cmp_en, code[4:0], valid, over, cal_done, cal_fail
 ```
 
 Each bitcell is a 6T store whose two transmission gates connect its unit capacitor's bottom
@@ -48,7 +48,7 @@ still above VCM. The result is ratiometric to VREF. One LSB is about 17.4 mV at 
 | valid | out | VDD | high for one cycle (c0) when code is new |
 | over | out | VDD | code is 18 or more; code 17 passes with valid |
 | cal_done | out | VDD | trim search finished |
-| cal_fail | out | VDD | trim search ended at code 0 or 31 |
+| cal_fail | out | VDD | trim search ended at code 0 or 63 |
 | vdd | supply | | 1.05 to 1.32 V |
 | vref | supply | | compute and DAC reference, at most VDD - 0.1 V in operation |
 | vcm | in | | about 0.6 VDD from a shared reference buffer |
@@ -76,13 +76,13 @@ changed during the search moves the column between trials. The next word can be 
 c0 to c3, and valid marks the start of that window. A code leaves the logic at c0 of the frame
 after its word, 55 ns after the compute edge.
 
-After rst_n rises, colsw is held closed for 8 cycles. Five calibration frames follow, one trim
+After rst_n rises, colsw is held closed for 8 cycles. Six calibration frames follow, one trim
 bit each, MSB first. Each has the conversion's own shape with the bottom plates in reset, and
 the comparator fires in c5, c6 and c7. The trial bit is kept when the majority of those three
 decisions is 1. The search ends at the largest trim code whose offset is still positive, so the
-residual offset lies between zero and one trim step. The first valid code comes 0.347 us after
+residual offset lies between zero and one trim step. The first valid code comes 0.397 us after
 rst_n rises. The search is bit-parallel, so a logic with several columns calibrates them all in
-the same five frames.
+the same six frames.
 
 Inside the logic, cmp is sampled at rising edges only. cmp_en changes just after a rising edge,
 so the comparator's clock gate NOR2(clk, not cmp_en) opens only in the low half that follows.
@@ -90,7 +90,7 @@ The flow holds the logic to the column's analog budget:
 
 | Path | Constraint | Reason |
 |---|---|---|
-| clk to dac[4:0], trim[4:0], compute, col_rst | within 1.25 ns of the clock edge at the clock pin, clock tree included | the comparator fires 2.5 ns after the edge; DAC buffer 0.15 ns, driver 0.1 ns and settling to 1/8 LSB 1.0 ns take the rest |
+| clk to dac[4:0], trim[5:0], compute, col_rst | within 1.25 ns of the clock edge at the clock pin, clock tree included | the comparator fires 2.5 ns after the edge; DAC buffer 0.15 ns, driver 0.1 ns and settling to 1/8 LSB 1.0 ns take the rest |
 | clk to cmp_en | settled before clk falls | the clock gate must not glitch in the low half |
 | cmp | arrives T/2 + 1.6 ns after the rising edge | clock gate 0.3 ns, decision 1.2 ns, SR latch 0.1 ns |
 
@@ -171,20 +171,45 @@ Run: `signoff run signoff/roamac.toml`, CI in a fresh clone at commit 2939b18, 2
 
 The offset samples test the 4 mV bound in two frames after the search, so their figure is the
 trim code that the search chose and whether the bound held. With nominal devices at ss_cold the
-residual after the search is 0.94 mV at trim code 14 (`signoff sim -j 1 signoff/roamac.toml
-offset --corner ss_cold --samples 0`, which bisects it).
+residual after the search is 0.19 mV at trim code 26 (`signoff sim -j 1 signoff/roamac.toml
+offset --corner ss_cold --samples 0`, which bisects it, extracted array and comparator,
+2026-12-26).
+
+## Comparator trim
+
+The comparator's offset is trimmed by two capacitor banks on its integrating nodes, six bits
+each, side A by the code and side B by its complement. Bit 0 is a half unit. The start-up search
+ends at the largest code whose offset is still positive, so the residual lies between zero and
+one step. The trim bench bisects the offset at code 0, at the six single-bit codes and at code
+63, computes all 63 steps from the bit weights and the bank's curvature, and bisects the pair
+with the largest step of each carry again.
+
+![Trim steps at tt, ss_cold and ff_hot](trim.png)
+
+| Figure | Limit | tt | ss_cold | ff_hot | Over the 18 crossings |
+|---|---|---|---|---|---|
+| Largest step | at most 4 mV | 2.54 | 1.67 | 3.44 | 1.56 (ss_pass_bcs) to 3.68 (ff_pass_wcs) |
+| Smallest step | above 0.05 mV | 1.75 | 1.23 | 2.37 | 1.12 (ss_pass_bcs) to 2.56 (ff_pass_wcs) |
+| Range, half the span from code 0 to 63 | at least 40 mV | 66.7 | 44.3 | 87.1 | 41.4 (ss_pass_bcs) to 93.0 (ff_pass_wcs) |
+| Decision, 1/4 LSB input | at most 1.2 ns | | 1.122 | | 0.35 to 1.12 (ss_1v05_m20) |
+
+All figures are from the extracted comparator with nominal devices: the three corners from
+`signoff sim -j 1 signoff/roamac.toml trim --corner C --samples 0` and the decision from
+`signoff run signoff/comparator.toml`, the crossings from `signoff sim -j 5 crossings/roamac.toml
+comparator trim rowdrv --corner <the 18 crossings> --samples 0`, all on 2026-12-26. The results
+table above gives the same rows from the CI run.
+
+The range must cover the raw offset, the kick and the layout's own offset. With nominal devices
+at tt and the trim at mid-code, the extracted comparator's trip point lies 4.3 mV below the
+schematic's (-7.59 against -3.25 mV, timing bench at tt). The raw offset of the whole comparator
+is 4.47 mV at 1 sigma at tt (model bench), so 5 sigma, the kick (0.9 mV floating against driven
+at tt) and the layout's part come to about 28 mV, inside the 41 mV of the worst crossing.
 
 ## Open items
 
 These are listed in signoff/pending, which CI prints.
 
-- The comparator's trim step misses its own 4 mV row at 12 of the 18 crossings of the operating
-  range, up to 5.50 mV at ff, 1.32 V, 85 C with worst-case passives. A 5-bit bank cannot hold
-  both the 4 mV step and the 40 mV range over the crossings, because its range is 15.5 mean steps
-  and the step spreads by 1.8 times. A sixth trim bit, a half unit below the present five, held
-  both rows at the four crossings where it was tried (2.68 mV and 84.5 mV at the worst one,
-  47.8 mV of range at ss_cold) but is not built.
-- The whole column takes 111 s of CPU at tt on one core against a target of 1.5 minutes.
+- The whole column takes COLUMN_CPU of CPU at tt on one core against a target of 1.5 minutes.
 - Two sign-off tool items stand in with the project's own checks (a wide-metal spacing case
   and kit subcircuits written twice into the column's netlist).
 
@@ -249,9 +274,14 @@ sigma at nine points.
 
 ## Layout
 
-The array is 13.5 x 54.0 um: 16 rows at a 3 um pitch and a dummy row at each end. It is drawn
-by layout/array.py with the kit's PCells, is DRC-clean and matches its schematic in LVS, and
-every bench that includes it simulates its extraction (capacitance only). The other blocks are
-hand-written schematics.
+The array is 13.5 x 54.0 um: 16 rows at a 3 um pitch and a dummy row at each end. The comparator
+is 47.8 x 39.1 um: the common-centroid input pair and the interdigitated latch in the middle,
+the two trim banks mirror images of each other on either side, and the clock gate, the SR latch
+and the trim inverters as the kit's own cell layouts. Both are drawn by short scripts
+(layout/array.py, layout/comparator.py) with the kit's PCells, are DRC-clean and match their
+schematics in LVS, and every bench that includes them simulates their extraction (capacitance
+only). The other blocks are hand-written schematics.
 
 ![The drawn array](array.png)
+
+![The drawn comparator](comparator.png)

@@ -610,8 +610,10 @@ budget is about 10 fF on the integrating nodes.
    array: 111 s of CPU at tt, 114 s at ss_cold, 122 s at ff_hot (`signoff sim column`, one
    core each, 2026-12-25; "Cost of CI"). Still over 1.5 min; the device evaluations bound it.
 
-**Trim step at the crossings (own row trim_step, at most 4 mV).** Best figure 5.50 mV at
-ff_pass_wcs with the present cell (`make crossings`). The range and the mean step of a bank come
+**Trim step at the crossings (own row trim_step, at most 4 mV).** Met at all 18 crossings since
+the fourth attempt, six bits as built (largest step 3.68 mV at ff_pass_wcs, range 41.4 mV at
+ss_pass_bcs, extracted comparator; "Crossings"). The five-bit bank's best figure was 5.50 mV at
+ff_pass_wcs. The range and the mean step of a bank come
 from the same two bisections, range = (off0 - off31) / 2 and mean step = (off0 - off31) / 31, so
 a 5-bit range is 15.5 mean steps whatever the unit. Over the crossings the mean step runs from
 3.03 mV (ss_pass_bcs) to 5.50 mV (ff_pass_wcs), a spread of 1.815, while the two rows together
@@ -632,10 +634,12 @@ allow 15.5 x 4 / 40 = 1.55. Scaled so that ff_pass_wcs reads 4.00 mV, the range 
    doubles the load on the integrating nodes.
 Attempts 2 and 3 ran the comparator bench on scratch copies of the cell and bench, one crossing
 at a time (`signoff sim -j 1 ... comparator --corner C --samples 0`, 118-139 s of CPU each).
-Attempt 3 is the way to hold both rows. It was not built into the column: it needs trim[5:0]
-through the column and its benches, a sixth search frame in the SAR (first code about 0.40 us),
-the logic bench and the flow's ports, the offset bench with mismatch at ss_cold and ff_hot, the
-other 14 crossings, and an explanation of the half unit's weight at ff.
+4. Six bits as built ("Six trim bits"): a half unit of one upper MIM over three lower ones, one
+   0.3 um switch a unit (0.6 um for the half unit), the tail at 6 um and the upper MIM 6%
+   larger; drawn so that bit 0 couples to dia as a unit does. Largest step 3.68 mV, smallest
+   1.12 mV, range 41.4 to 93.0 mV over the 18 crossings on the extraction. The half unit's
+   weight at ff in attempt 3 (0.9 of the local step) came from its minimum switch and, once
+   drawn, from its bp plate beside the dia strip; both are gone.
 
 ## Crossings
 
@@ -645,86 +649,70 @@ and 1.05 V at 1.32 V, with the passives wcs beside ss, bcs beside ff and typical
 as in the sign-off corners. Two more cases set the passives against the transistors: ss_pass_bcs
 (ss, bcs, 1.05 V, -20 C, VREF 0.95 V) and ff_pass_wcs (ff, wcs, 1.32 V, 85 C, VREF 1.05 V).
 ss_1v05_m20 and ff_1v32_85 are ss_cold and ff_hot under other names and repeat their figures.
+All runs are on nominal devices; each run's deck and log are in spec/BENCH/CROSSING of its out
+folder.
 
-The run was `make crossings J=1`, that is `signoff sim -j 1 crossings/roamac.toml bitcell rowdrv
-colsw capdac comparator --corner <the 18 crossings> --samples 0 --out build/crossings`, on
-2026-12-25, on the schematic cells with nominal devices. It took 58 min on one core. Before it
-ended, the DAC gained the array's overhang capacitors and the array was drawn, so capdac and
-rowdrv were run again at all 18 crossings on the new cells (`signoff sim -j 1
-crossings/roamac.toml capdac rowdrv --corner <the 18 crossings> --samples 0 --out
-build/w/crossings/head`, 11 min), rowdrv on the extracted array. The tables give that second
-run for capdac and rowdrv. The cells and benches of bitcell, colsw and comparator did not change
-between the runs. Each run's deck and log are in spec/BENCH/CROSSING of its out folder (the Run
-column). One bench at ss_1v05_m20 takes 123 s (comparator), 39 s (rowdrv, extracted array),
-34 s (bitcell), 3.6 s (capdac) and 1.7 s (colsw) on one core.
+**Comparator and row drivers, 2026-12-26.** After the comparator was drawn with six trim bits
+and the row drivers' bench began each cell from its complement, the comparator's two benches and
+rowdrv ran again at all 18 crossings (`signoff sim -j 5 crossings/roamac.toml comparator trim
+rowdrv --corner <the 18 crossings> --samples 0 --out build/crossings_cmp`, 27 min wall, 128
+core-minutes), the comparator and the array as extracted. Every row held at every crossing:
 
-The rows were judged at every crossing, including those that the sign-off configuration holds
-at fewer corners. Every row held at every crossing except trim_step, which the comparator
-misses at 12 of the 18. No block stopped working.
+| Crossing | Largest trim step, mV | Smallest step, mV | Trim range, mV | Bit 0's largest step (budget), mV | Decision, ns |
+|---|---|---|---|---|---|
+| ss_1v05_m20 | 1.668 | 1.231 | 44.25 | 1.668 (-0.77 to 2.63) | 1.123 |
+| ss_1v05_85 | 2.168 | 1.588 | 57.37 | 2.168 (0.23 to 3.42) | 1.057 |
+| ss_1v32_m20 | 2.620 | 1.874 | 68.62 | 2.620 (1.11 to 4.02) | 0.554 |
+| ss_1v32_85 | 3.080 | 2.128 | 81.65 | 3.043 (2.00 to 4.64) | 0.596 |
+| ff_1v05_m20 | 1.947 | 1.429 | 52.11 | 1.941 (-0.19 to 3.09) | 0.583 |
+| ff_1v05_85 | 2.592 | 1.770 | 65.05 | 2.426 (0.92 to 3.83) | 0.583 |
+| ff_1v32_m20 | 2.820 | 1.996 | 73.14 | 2.755 (1.46 to 4.33) | 0.346 |
+| ff_1v32_85 | 3.444 | 2.367 | 87.09 | 3.228 (2.53 to 5.06) | 0.381 |
+| sf_1v05_m20 | 1.709 | 1.258 | 45.94 | 1.680 (-0.68 to 2.69) | 0.861 |
+| sf_1v05_85 | 2.228 | 1.580 | 58.97 | 2.209 (0.35 to 3.45) | 0.820 |
+| sf_1v32_m20 | 2.667 | 1.786 | 69.17 | 2.667 (1.16 to 3.99) | 0.455 |
+| sf_1v32_85 | 3.170 | 2.225 | 82.18 | 3.138 (2.16 to 4.81) | 0.491 |
+| fs_1v05_m20 | 1.922 | 1.377 | 51.10 | 1.922 (-0.23 to 3.02) | 0.752 |
+| fs_1v05_85 | 2.452 | 1.769 | 64.17 | 2.348 (0.70 to 3.76) | 0.742 |
+| fs_1v32_m20 | 2.782 | 2.010 | 73.02 | 2.717 (1.38 to 4.30) | 0.420 |
+| fs_1v32_85 | 3.389 | 2.303 | 86.65 | 3.244 (2.49 to 5.01) | 0.459 |
+| ss_pass_bcs | 1.559 | 1.121 | 41.44 | 1.559 (-0.99 to 2.44) | 1.064 |
+| ff_pass_wcs | 3.682 | 2.558 | 92.99 | 3.493 (3.01 to 5.43) | 0.400 |
 
-| Crossing | Block | Figure | Value, mV (mid-code step) | Limit | Held | Run |
-|---|---|---|---|---|---|---|
-| sf_1v05_85 | comparator | trim_step | 4.03 (3.77) | at most 4 mV | no | comparator/sf_1v05_85 |
-| fs_1v05_85 | comparator | trim_step | 4.22 (3.42) | at most 4 mV | no | comparator/fs_1v05_85 |
-| ff_1v05_85 | comparator | trim_step | 4.25 (3.22) | at most 4 mV | no | comparator/ff_1v05_85 |
-| ss_1v32_m20 | comparator | trim_step | 4.50 (4.06) | at most 4 mV | no | comparator/ss_1v32_m20 |
-| sf_1v32_m20 | comparator | trim_step | 4.53 (3.87) | at most 4 mV | no | comparator/sf_1v32_m20 |
-| ff_1v32_m20 | comparator | trim_step | 4.60 (3.09) | at most 4 mV | no | comparator/ff_1v32_m20 |
-| fs_1v32_m20 | comparator | trim_step | 4.62 (3.36) | at most 4 mV | no | comparator/fs_1v32_m20 |
-| ss_1v32_85 | comparator | trim_step | 5.25 (4.61) | at most 4 mV | no | comparator/ss_1v32_85 |
-| sf_1v32_85 | comparator | trim_step | 5.28 (4.40) | at most 4 mV | no | comparator/sf_1v32_85 |
-| fs_1v32_85 | comparator | trim_step | 5.38 (3.81) | at most 4 mV | no | comparator/fs_1v32_85 |
-| ff_1v32_85 | comparator | trim_step | 5.38 (3.54) | at most 4 mV | no | comparator/ff_1v32_85 |
-| ff_pass_wcs | comparator | trim_step | 5.50 (3.40) | at most 4 mV | no | comparator/ff_pass_wcs |
+The limits are a step of at most 4 mV, a smallest step above 0.05 mV, a range of at least
+40 mV and a decision within 1.2 ns. The step is largest at ff_pass_wcs (margin 8%), the range
+smallest at ss_pass_bcs (margin 3.6%) and the decision slowest at ss_1v05_m20 (margin 77 ps).
+Bit 0's largest step lies inside its budget (the largest step of the upper five bits less 4 mV,
+up to their smallest step) everywhere. The clock gate rows (no decision while disabled or in the
+clock's high half, five in the enabled low halves) and decision_follows held at every crossing,
+and so did rowdrv_writes and rowdrv_flips (16 of 16 rows flipped).
 
-Every other row, over all 18 crossings (range of values, worst where):
+**The other blocks, 2026-12-25.** `make crossings J=1` on the schematic cells (58 min on one core),
+with capdac and rowdrv run again after the DAC gained the array's overhang capacitors and the
+array was drawn (`signoff sim -j 1 crossings/roamac.toml capdac rowdrv ...`, 11 min). Their cells
+and benches have not changed since, apart from the row drivers' bench above.
 
 | Block | Row, limit | Over the 18 crossings | Held |
 |---|---|---|---|
 | bitcell | bitcell_write, at least 1 | 1 at every crossing | yes |
 | bitcell | bitcell_branch, at most 0.15 ns | 0.028-0.120 ns (ss_1v05_m20) | yes |
-| rowdrv | no row | weights_wrong 0 at every crossing, settle_ns 0.32-0.73 (ss_1v05_m20), step_lsb 16.15-16.37 | not judged |
 | colsw | colsw_injection, at most 0.1 LSB | 0.0002-0.050 LSB (fs_1v05_m20) | yes |
 | colsw | colsw_residue, at most 0.05 LSB | 0-0.0086 LSB (ss_1v05_m20) | yes |
 | colsw | colsw_droop, at most 0.125 LSB | 0-0.0025 LSB (ff_1v05_85) | yes |
 | capdac | dac_settle, at most 1 ns | 0.18-0.43 ns (ss_1v05_85) | yes |
-| comparator | clock_gate_disabled and clock_gate_high_half, at most 0 | 0 and 0 at every crossing | yes |
-| comparator | clock_gate_enabled, exactly 5 | 5 at every crossing | yes |
-| comparator | decision_follows, at least 1 | 1 at every crossing | yes |
-| comparator | decision_time, at most 1.2 ns | 0.36-1.11 ns (ss_1v05_m20) | yes |
-| comparator | trim_range, at least 40 mV | 46.9 (ss_pass_bcs)-85.2 mV | yes |
-| comparator | trim_step, at most 4 mV | 3.07-3.94 mV at ss_pass_bcs, ss_1v05_m20, sf_1v05_m20, fs_1v05_m20, ff_1v05_m20 and ss_1v05_85 | yes, at these 6 |
 
 Where the worst case is not a sign-off corner of the row, the margin is large: colsw injection
-is worst at fs_1v05_m20 (fs_cold, 0.050 LSB against 0.040 at ss_cold), droop at ff_1v05_85
-(0.0025 LSB, where the fixed +-0.3 V swing comes closest to the rails), and trim range at
-ss_pass_bcs (46.9 against 48.5 mV at ss_cold).
+is worst at fs_1v05_m20 (fs_cold, 0.050 LSB against 0.040 at ss_cold), and droop at ff_1v05_85
+(0.0025 LSB, where the fixed +-0.3 V swing comes closest to the rails).
 
-**Trim step over 4 mV at 1.32 V and at 85 C.** A real failure of the figure, not of the bench:
-the comparator keeps working (trim monotonic, range at least 46.9 mV, decisions follow), but
-its trim step misses the row's 4 mV. The trim is a fixed capacitance imbalance on the
+**Why the step spreads over the crossings.** The trim is a fixed capacitance imbalance on the
 integrating nodes, and the StrongARM refers it to its input in proportion to the input pair's
-Id/gm in integration. Id/gm rises with VCM (0.6 VDD) and with temperature (Vth of the pair
-falls from 0.41 to 0.36 V at ss from -20 C to 85 C), while the LSB follows only VREF. A .op of
-the input pair with its tail device at the start of integration (gates at VCM, drains at VDD,
-tail on) gives Id/gm of 98 mV at ss_1v05_m20, 129 mV at ss_1v05_85, 121 mV at ff_1v05_m20,
+Id/gm in integration. Id/gm rises with VCM (0.6 VDD) and with temperature (Vth of the pair falls
+from 0.41 to 0.36 V at ss from -20 C to 85 C), while the LSB follows only VREF. A .op of the
+input pair with its tail at the start of integration (gates at VCM, drains at VDD, tail on, five
+bits' cell) gave Id/gm of 98 mV at ss_1v05_m20, 129 mV at ss_1v05_85, 121 mV at ff_1v05_m20,
 149 mV at ss_1v32_m20, 180 mV at ss_1v32_85, 186 mV at sf_1v32_85, 197 mV at fs_1v32_85 and
-201 mV at ff_1v32_85, and the step over Id/gm is 0.027-0.032 at all eight. The step is 0.19 LSB
-at ss_cold and up to 0.30 LSB (5.5 mV of 18.3 mV) at 1.32 V. The row's figure is the larger of
-the mean step over the range and the mid-code step. The mean step sets it at 11 of the 12, but
-the mid-code step alone, which is what the search leaves near the codes it finds, is also over
-4 mV at ss_1v32_m20, sf_1v32_85 and ss_1v32_85.
-
-No 5-bit bank meets trim_step and trim_range at every crossing, whatever its unit. The range is
-15.3 steps, and the step spreads by a factor 1.8 over the crossings (3.07 mV at ss_pass_bcs to
-5.50 mV at ff_pass_wcs, set by the input pair), so a step of 4 mV at ff_pass_wcs leaves about
-34 mV of range at ss_pass_bcs, under 40 mV. Two ways out, neither made:
-- A sixth trim bit, with the step cut to about 0.65 of today's by making each unit's lower MIM
-  about twice its upper one (the upper is already at the smallest MIM area): about 3.6 mV at
-  ff_pass_wcs and 61 mV of range at ss_pass_bcs. The SAR's trim register and search grow by one
-  bit, and the added load on the integrating nodes means the decision time (1.11 ns of 1.2 ns
-  at ss_cold) and the calibration time must be run again.
-- The bank as it is, listed in signoff/pending as a crossing with its reason. It meets the
-  specification's offset row where that row is named (1.05 V, slow, -20 C, step 3.1 mV), and
-  elsewhere the residual of one step, at most 0.30 LSB, stays inside the 1 LSB code error that
-  the column bench holds at ff_hot.
+201 mV at ff_1v32_85. With five bits the range was 15.5 mean steps and the step spread by 1.8
+times over the crossings, so no five-bit unit held both 4 mV and 40 mV; the five-bit run of
+2026-12-25 missed trim_step at 12 of the 18 crossings, up to 5.50 mV (mean step) at ff_pass_wcs.
+Six bits give 31.5 steps of range, and the spread (2.4 times, 1.56 to 3.68 mV) fits.
