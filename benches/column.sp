@@ -10,6 +10,10 @@ Roamac column: write the weights, calibrate, 17 conversions (counts 0..16)
 .include cells/column.sp
 
 * trapezoidal integration at the default tolerances; the time step is bounded at 0.25 ns (the column run's time)
+* col floats at the operating point until the logic's reset closes colsw, and with the
+* drawn comparator's mismatch draws the operating point failed in 10 of 40 samples; a shunt of
+* 1e12 ohm on every node (0.1 uV on col over a frame) keeps it defined
+.option rshunt=1e12
 
 * Supplies and references through their real source impedances
 VDD   vdd    0 {vdd}

@@ -253,6 +253,39 @@ PASS. The new benches cost little CPU: the model bench 108 s at tt and as much a
 planted fault, the flow 100 s on two cores, the logic bench and its fault 3 s each. The spec
 rows took 21.6 min of the wall time and the faults 1.7 min.
 
+**With six trim bits and the drawn comparator (R30).** The machine of 2026-12-26 is slower than
+the one above: the column at tt of commit 5a41127 took 175 s of CPU on it, idle, against 111 s
+recorded above, a factor of 1.58. By that factor the CI run of 2939b18 would take about 243
+core-minutes here. On this machine, one core each, idle unless said:
+
+| Bench | CPU a run, s | Runs in CI | Note |
+|---|---|---|---|
+| column | 204 (175 with the five-bit schematic comparator) | 45 | extracted comparator: 145 transistors against 68 in its schematic, 64 of them the unit switches |
+| offset, a mismatch sample | 116 (132 with the 50 ns frame) | 40 | six search frames and two bound frames |
+| offset, nominal | 174 (230 with the 50 ns frame) | 1 | |
+| search, a sample at ff_hot | 92 | 10 | |
+| trim | 150 to 160 (schematic); 288 a run in CI under load | 3 | about 170 trials |
+| comparator (timing) | 84 | 3, and 1 in signoff/comparator.toml | |
+| model | 413 at ss_cold | 2 (tt and its fault) | |
+| settle, ttc | 32, 37 | 1 each | |
+
+The offset bench's frames now start at c1 from the operating point with colsw closed, where c1
+and c2 leave col: 35 ns in place of 50 ns, the same trim codes and residual (26 and 0.19 mV at
+ss_cold; 23 to 26 over two samples at ss_cold, 25 to 27 at ff_hot). Trapezoidal integration at
+reltol 1e-3 would have cut another 43 %, but moved the residual from 0.19 to 0.94 mV and stopped
+one ff_hot sample with "timestep too small"; gear at reltol 3e-4 cut 25 % and moved a sample's
+code by one. Neither was kept. In the column, 100 ps bridge edges in place of 30 ps saved
+nothing and reltol 2e-3 saved 6 % but moved the trim code from 27 to 24; neither was kept.
+Half the column's time points sit in the 0.25 ns after each clock edge, where the clock, the
+bridges and the logic's outputs meet.
+
+The first CI run in a fresh clone (commit 08222e5, 2026-12-26, `bash .ci/run` under
+`/usr/bin/time -v`, empty HOME, 8 cores) took 47 min 35 s wall and 327 core-minutes (user
+19,568 s, system 68 s); the three configurations ended SIGNOFF PASS. The column's 45 runs took
+176 core-minutes of ngspice analysis (235 s a run under load). Both budgets are missed on this
+machine (30 min, 200 core-minutes), and with two cores the run would take about 164 minutes,
+over CI's 120. The pending list carries it (ci_cost).
+
 ## The model and its bench (R18, R19, R21)
 
 The model is model/column.py: col(count) = VCM + (count + 1/2) Cu VREF / Ctot + injection, with
@@ -593,6 +626,41 @@ The decision time grew by 66 ps on the extraction. Removing groups of the extrac
 from the netlist and running the falling decision again at ss_cold showed where it goes: dia and
 dib's own wiring 45 ps, lata and latb 51 ps, the SR latch and out 60 ps. The 78 ps left to the
 budget is about 10 fF on the integrating nodes.
+
+## The column on the drawn comparator
+
+**Operating point in 10 of 40 mismatch samples.** The first CI run with the drawn comparator
+(fresh clone at commit 08222e5, 2026-12-26) left the stretch row code_error_mismatch unmeasured:
+in 10 of its 40 samples at ss_cold the column's operating point failed (gmin and source stepping,
+then "Transient op failed, timestep too small", every node NaN). The 30 others read 0 LSB. An
+operating point of the failing sample alone reproduced it; with the comparator's schematic in
+place of its extraction it converged. At the operating point col floats (the logic's reset has
+not yet closed colsw) and so do the bottom plates of the trim bank's off units. Fix: `.option
+rshunt=1e12` in the column deck, 1e12 ohm from every node to ground (0.1 uV on col over a 50 ns
+frame). With it both sample 1 (which had failed) and sample 2 at ss_cold returned all 17 codes
+right (`signoff sim -j 2 signoff/roamac.toml column --corner ss_cold --samples 2`).
+
+**One LSB high at sf_cold (open).** In the same CI run the column at sf_cold read every count
+one code high (code error 1 LSB, within the row's 1 LSB), with the logic's search ending at trim
+23, while the offset bench at sf_cold ends at 26 with a residual of 0.94 mV. With the
+comparator's schematic in place of its extraction the column at sf_cold read every code right
+at trim 28. In conversion the comparator decided "above" with col 0.48 to 0.50 LSB below VCM,
+so its offset there was at least 8.4 mV, against 0 to 1.7 mV at the end of the search.
+The bottom plates of the trim bank's off units float. A run of the column at sf_cold that
+saved them (`signoff sim` on a scratch copy of the column deck) showed their resting levels
+(clock high, dia precharged) spread between 0 and +0.43 V, set by whether the unit's switch
+opened before or after dia was precharged at the edge that ends c7, and one of them creeping
+from +0.07 to +0.14 V over the conversions. Each firing pulls a floating plate down by about
+0.45 V, so a plate that rests near 0 V goes well below vss, where its off NMOS switch starts to
+conduct with the plate as its source and the unit weighs more. The off units' weight therefore
+depends on the firing history, which differs between the search (three firings a trial) and the
+conversions, and on a race between the trim update and the precharge. The offset bench starts
+every frame from an operating point, so it does not see it. A trial with PMOS switches to vdd,
+under which a floating plate rests at or above vdd and every firing pulls it away from
+conduction, met convergence failures in the column and the trim bench (as the SR latch study
+had, failure 10) and was not finished. The fix wants the off units' plates at a known level
+before every firing, or switches that a plate's swing cannot turn on, and the column run at
+sf_cold and fs_cold with mismatch; it is listed in signoff/pending.
 
 ## Targets and limits missed, with attempts
 
