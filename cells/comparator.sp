@@ -43,11 +43,11 @@ Xob   out qb vdd vss sg13g2_inv_1               $ out from qb: a set reaches it 
 * ---- trim bank -----------------------------------------------------------------------
 * A unit is two MIMs in series (node -> bp -> vss) and its switch grounds bp: off, the series
 * pair hangs on the node, on, the upper MIM alone. Bit 0 is a half unit, one upper MIM over
-* three lower ones. Side A on dia
-* by trim[k], side B on dib by its complement, so the total load stays constant. A unit
-* weighs Cu^2/(Cu + Cl): the lower MIM is the kit's smallest (MIM.f) and the upper one 6%
-* larger, for a range of +-44 mV at ss_pass_bcs against a largest step of 3.6 mV at
-* ff_pass_wcs (5 sigma of the raw offset and the kick need about 30 mV).
+* three lower ones. Side A sits on dia by trim[k], side B on dib by its complement, so the
+* total load stays constant. A unit weighs Cu^2/(Cu + Cl): the lower MIM is the kit's smallest
+* (MIM.f) and the upper one 6% larger, for a range of +-41 mV at ss_pass_bcs against a largest
+* step of 3.7 mV at ff_pass_wcs, as drawn (5 sigma of the raw offset and the kick need about
+* 30 mV).
 * In integration bp is held by its switch alone, and a unit weighs less the more its switch's
 * R and drain junction load bp. So every unit has its own 0.3 um switch of one finger (m: one
 * mismatch draw, which enters a weight only through R), the same R and junction a unit at
