@@ -132,8 +132,8 @@ schematic blocks from R11 on, unless a row says otherwise.
        codes and first code did not move; block rows at their binding corners; the offset
        bench's clock from c4.
      - ``bash .ci/run`` in a fresh clone, 8 cores: 19 min 42 s and 150 core-minutes; with the
-       model, logic and flow 24 min 7 s and 154 core-minutes (README); comparisons in the
-       design notes. A run pinned to two cores was not made.
+       model, logic and flow 24 min 7 s and 154 core-minutes; both, and the comparisons, in
+       the design notes, "Cost of CI". A run pinned to two cores was not made.
    * - R14
      - The TTC tool shorts an inductor silently.
      - medium
@@ -255,7 +255,7 @@ schematic blocks from R11 on, unless a row says otherwise.
      - medium
      - Bit weights in place of 64 bisections, the comparator bench split into a timing and a
        trim bench, trials of two firings at a 50 ps bound; CPU recorded after the extraction.
-     - timed ``bash .ci/run`` in a fresh clone (README, design notes "Cost of CI").
+     - timed ``bash .ci/run`` in a fresh clone (design notes, "Cost of CI").
    * - R31
      - The SAR's port loads are one slice's pins, while in the macro compute and col_rst feed
        sixteen slices and about 110 fF of wire.
